@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS = ref_string switch_tree cdac_pair level_shifter handover_driver buffer bias_betamult trim_idac
+NETLISTS = $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists rtl clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+cells/cdac_pair.sch: tools/gen_cdac_pair.py
+	$(PYTHON) tools/gen_cdac_pair.py > $@
+
+# xschem needs a .xschem folder in HOME, and undo in memory when several start at once
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+rtl: build/rtl/conv_ctrl.vvp
+
+build/rtl/conv_ctrl.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+clean:
+	rm -rf build
