@@ -30,3 +30,17 @@ build/rtl/conv_ctrl.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
 
 clean:
 	rm -rf build
+
+.PHONY: test main bench
+test:
+	/usr/bin/python3 -m pytest -q tests
+
+# the whole circuit converting walking codes at the typical corner
+main: all
+	signoff sim signoff/bacorda.toml function --corner tt
+
+# one bench at one corner: make bench BENCH=hold CORNER=ss_cold
+BENCH ?= function
+CORNER ?= tt
+bench: all
+	signoff sim signoff/bacorda.toml $(BENCH) --corner $(CORNER)

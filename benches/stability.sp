@@ -1,0 +1,53 @@
+* bacorda stability bench: buffer loop gain in unity feedback with the slicer load
+.param vdd=1.2 vddh=3.3
+.param vin_dc=0.55
+
+vvddh vddh_s 0 {vddh}
+rvddh vddh_s vddh 0.5
+vrefh vrefh 0 0.85
+vrefl vrefl 0 0.25
+
+* array top plate as the source of the buffer input
+vin vin_s 0 {vin_dc}
+rin vin_s vin 1k
+cin vin 0 4p
+
+xbias vbp vbn vcp vcn vddh 0 bias_betamult
+xbuf vin vout vfb fp fn vbp vbn vcp vcn vddh 0 buffer
+xtrim 0 0 0 0 0 vddh vddh vddh vddh vddh vrefh vrefl fp fn vbp vddh 0 trim_idac
+
+* loop opened at the feedback gate: closed for the operating point, open above a millihertz
+lbreak vout vfb 1k
+cbreak vfb vprobe 1
+vprobe vprobe 0 dc 0 ac 1
+cload vout 0 2p
+
+.control
+set num_threads=1
+let margins = vector(3)
+let crossings = vector(3)
+let levels = vector(3)
+let levels[0] = 0.25
+let levels[1] = 0.55
+let levels[2] = 0.85
+let index = 0
+while index < 3
+  alterparam vin_dc = $&levels[$&index]
+  reset
+  ac dec 40 10 1g
+  let loop = -v(vout)/v(vfb)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase_at_unity find loop_phase at=unity
+  let margins[index] = 180 + phase_at_unity
+  let crossings[index] = unity
+  let index = index + 1
+end
+let pm_deg = vecmin(margins)
+let unity_mhz = vecmin(crossings)/1e6
+print pm_deg
+print unity_mhz
+print margins
+.endc
+.end

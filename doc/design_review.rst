@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. Each finding below gives the failing case worked through the plan, its severity, the fix
+that was made, and the bench or run that covers it. Severity is *high* where the case breaks a
+binding row, *medium* where it eats a large share of a budget, and *low* otherwise. Figures are
+from the schematic (every analog block on transistors, conv_ctrl in d_cosim) and name their run.
+A finding whose run belongs to the drawn core says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A low-voltage TG as the top-plate reset switch needs about 1 um channels at ss_cold, and the
+       charge it leaves follows V(k), so the captured charge at segments k and k+1 differs by 0.27 to
+       0.5 LSB, straight onto boundary DNL.
+     - high
+     - One sg13_hv NMOS reset switch (W 0.5 um, L 0.6 um) whose gate swings 0 to VDDH through a
+       level shifter, so its overdrive barely changes over the 0.6 V span.
+     - dnl bench, all 15 boundaries, each array on its own. FIGURE_R1
+   * - R2
+     - Top and bottom reset switches opening in the same state share the bottom switches' charge
+       onto the floating top plate: about 0.53 LSB of boundary DNL, different on each array.
+     - high
+     - Bottom-plate sampling. At s7 only the top-plate switch opens, at s8 the bits that are 1
+       leave lo, and at s9 they reach hi (break before make), all in whole CLK states of conv_ctrl.
+     - dnl bench and the phase order printed by the control in that run. FIGURE_R2
+   * - R3
+     - The idle array's reset and connect kick the shared taps. At code 43 the dip at VOUT is about
+       0.36 LSB with a 16 kOhm string.
+     - high
+     - ref_string is about 4 kOhm in all, so R_unit * C_total is under 1 ns and the kick ends long
+       before the buffer follows. The trim pairs take their gate step from a divider of their own.
+     - hold bench at codes 0, 43, 511, 512, 544, 981 and 1023. FIGURE_R3
+   * - R4
+     - The interleaved arrays' top-plate straps run side by side, and 60 fF between them moves the
+       active output by about 1 LSB when the idle array resets.
+     - high
+     - Grounded shields between the straps and C_XY under 0.08% of C_total. The schematic carries
+       an estimated 3 fF between the top plates.
+     - C_XY read from the extracted cdac_pair and the hold and dnl benches on the extracted arrays.
+       This belongs to the drawn core, which is not built yet.
+   * - R5
+     - The period table let the array just prepared open its switch and the old array close again,
+       so the fresh code never drove and VOUT was pulled 63 LSB towards the stale array.
+     - high
+     - Roles are named from s0. At s0 conv_ctrl toggles the array select, the old array's handover
+       switch opens and then the prepared array's closes.
+     - function bench (the select toggles every period) and hold bench. FIGURE_R5
+   * - R6
+     - A break-before-make gap made before the level shifters is spoiled by their skew, several ns
+       at ss_cold, so at code 0 the switches make before they break.
+     - high
+     - One shifter carries the select, and handover_driver (a cross-coupled sg13_hv NOR pair on
+       VDDH) lets one gate rise only once the other is below vin + Vt. Each gate and its dummies
+       are driven from one hv inverter.
+     - hold bench, which prints the handover glitch at the buffer input. FIGURE_R6
+   * - R7
+     - Replica pairs driven with 37.5 mV sit on the tanh shoulder and lose 0.64 LSB of a full trim
+       at -40 C, which takes the trimmed offset to 2.27 LSB.
+     - medium
+     - The trim divider step is 1/64 of the reference span (9.4 mV) and gm_in/gm_unit = 18.75.
+     - trim bench, which prints the step at -40 C, 27 C and 85 C with both supplies stepped. FIGURE_R7
+   * - R8
+     - A full-scale step at ss_cold must settle within 1.5 us of the first handover, and that window
+       ends on the idle array's reset, whose excursion reaches VOUT through C_XY.
+     - medium
+     - C_XY under 0.08% of C_total and the buffer-node memory under 0.9% (C_in under 36 fF).
+     - settle bench at ss_cold. FIGURE_R8 C_XY from the extracted cdac_pair belongs to the drawn
+       core, which is not built yet.
+   * - R9
+     - The handover gap on the VDD side lets the buffer input float up to 10 ns with 19 mV across
+       48 fF, about 3 LSB against a 0.15 LSB share.
+     - high
+     - As R6.
+     - As R6.
+   * - R10
+     - The bench table assumed 1 CPU second per simulated microsecond, where a circuit of about 800
+       transistors runs at 5 to 10, so CI would take 1.6 to 3 hours.
+     - high
+     - 14,400 CPU seconds in all, 3 CPU seconds per simulated microsecond measured on the first
+       deck, four runs a trim sample with the supplies stepped inside a run, and production DNL
+       from block runs.
+     - The measured rate and the CI wall time in the README. FIGURE_R10
+   * - R11
+     - C_XY at 0.15% of C_total with the idle array's 63 LSB swing moves the output by 0.093 LSB,
+       taking the hold sum to 0.54 LSB.
+     - medium
+     - C_XY under 0.08% of C_total.
+     - hold bench on the extracted arrays with C_XY from extraction. This belongs to the drawn core,
+       which is not built yet.
+   * - R12
+     - The two codes of a boundary may be read on different arrays, and the A/B difference then
+       adds up to 0.15 LSB, taking the DNL sum to 0.65 LSB.
+     - medium
+     - MSB-carry share cut to 0.05 LSB and A/B given 0.15 LSB. The dnl bench holds each code for
+       four periods, so that it is read on both arrays, and prints each array and the cross-array
+       figure.
+     - dnl bench. FIGURE_R12
+   * - R13
+     - A trim divider on VDDH moves the trim step with the rail by 20%, so a full trim of 12.8 LSB
+       changes by 1.3 LSB across 3.0 to 3.6 V.
+     - medium
+     - The trim divider runs from VREFH to VREFL, and its current is reported as the reference's.
+     - trim bench, whose supply steps move VDDH across its range. FIGURE_R13

@@ -1,0 +1,80 @@
+"""Figures of the converter from sampled output voltages."""
+from .waves import LSB, MeasureError, at, window
+
+
+def line_errors(volts):
+    """Error of each code against the line through codes 0 and 1023, in that line's LSB."""
+    if 0 not in volts or 1023 not in volts:
+        raise MeasureError("the line needs codes 0 and 1023")
+    step = (volts[1023] - volts[0]) / 1023
+    if step <= 0.5 * LSB or step >= 2 * LSB:
+        return {code: float("inf") for code in volts}, step
+    return {code: (volt - volts[0] - code * step) / step for code, volt in volts.items()}, step
+
+
+def worst(values):
+    """The value of largest magnitude, as a magnitude."""
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    return max(abs(value) for value in values)
+
+
+def boundary_dnl(volts):
+    """DNL at each step c-1 to c whose both codes were measured, in the LSB of the line through 0 and 1023."""
+    _, step = line_errors(volts)
+    if step in (0, float("inf")) or not 0.5 * LSB < step < 2 * LSB:
+        return {code: float("inf") for code in volts if code - 1 in volts}
+    return {code: (volts[code] - volts[code - 1]) / step - 1 for code in sorted(volts) if code - 1 in volts}
+
+
+def cross_dnl(first, second):
+    """DNL where code c-1 is read on one array and c on the other, both ways round."""
+    average = {code: (first[code] + second[code]) / 2 for code in first if code in second}
+    _, step = line_errors(average)
+    found = {}
+    for code in sorted(average):
+        if code - 1 in average:
+            found[code] = max(abs((one[code] - other[code - 1]) / step - 1) for one, other in ((first, second), (second, first)))
+    return found
+
+
+def settle_time(times, volts, start, stop, final, band):
+    """Time from start until the output last leaves final +- band, searched up to stop."""
+    points = window(times, volts, start, stop)
+    last = start
+    for time, volt in points:
+        if abs(volt - final) > band:
+            last = time
+    if last >= points[-1][0]:
+        return stop - start
+    return last - start
+
+
+def deviation(times, volts, start, stop, settled):
+    return worst([volt - settled for _, volt in window(times, volts, start, stop)])
+
+
+def glitch(times, volts, edge, length, after):
+    """Peak and area of the input's departure from where it rests after a handover, and the net step."""
+    rest = at(times, volts, edge + after)
+    before = at(times, volts, edge - 2e-9)
+    points = window(times, volts, edge, edge + length)
+    peak = worst([volt - rest for _, volt in points])
+    area = sum(abs(v0 - rest + v1 - rest) / 2 * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return peak, area, rest - before
+
+
+def start_time(times, values, band, working):
+    """Time from zero until a bias reading last lies outside band (a share) of its final value.
+
+    A final value below working (the least reading of a running bias) means that the bias never
+    started, and the whole record is returned.
+    """
+    final = values[-1]
+    if abs(final) < working:
+        return times[-1]
+    last = 0.0
+    for time, value in zip(times, values):
+        if abs(value - final) > band * abs(final):
+            last = time
+    return last

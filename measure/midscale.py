@@ -1,0 +1,254 @@
+"""Whole-circuit runs at mid-scale for the trim search and the production trim.
+
+Each run is one ngspice deck built on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every run of a
+sample shares its corner, seed and mismatch draw.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import LSB, MeasureError, log_values
+
+ROOT = Path(__file__).resolve().parent.parent
+MIDSCALE = 512
+IDEAL_MIDSCALE = 0.25 + MIDSCALE * LSB
+CLOCK_PERIOD = 62.5e-9
+PERIOD = 16 * CLOCK_PERIOD
+FIRST_PERIOD = CLOCK_PERIOD / 2 + 8 * CLOCK_PERIOD
+TRIM_STEP = 0.5e-3
+NOMINAL = (1.2, 3.3)
+SUPPLY_STEPS = [(1.08, 3.0), (1.32, 3.6), (1.08, 3.6), (1.32, 3.0)]
+
+
+def trim_bits(steps):
+    """TRIM[4:0] for a signed number of steps: bit 4 is the sign, set for steps that raise VOUT."""
+    if not -15 <= steps <= 15:
+        raise MeasureError(f"trim of {steps} steps is out of range")
+    return (16 if steps > 0 else 0) | abs(steps)
+
+
+def environment():
+    needed = {name: os.environ.get(name, "") for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    if missing := [name for name, value in needed.items() if not value]:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    return needed
+
+
+def top_level(folder):
+    """bacorda.spice with the logic's compiled model linked into the run folder, since ngspice lowers the case of sim_args."""
+    compiled = ROOT / "build" / "rtl" / "conv_ctrl.vvp"
+    if not compiled.is_file():
+        raise MeasureError(f"{compiled}: no such file (run make rtl)")
+    link = Path(folder) / "conv_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(compiled)
+    text = (ROOT / "bacorda.spice").read_text()
+    return re.sub(r'sim_args=\["\$ROOT/build/rtl/conv_ctrl\.vvp"\]', 'sim_args=["./conv_ctrl.vvp"]', text)
+
+
+def deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
+    """A mid-scale deck: nominal supplies until the code has settled, then each supply pair for step_periods."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    samples, times = [], []
+    end = FIRST_PERIOD + settle_periods * PERIOD
+    vdd_points, vddh_points = [(0, supplies[0][0])], [(0, supplies[0][1])]
+    samples.append(end - 5e-9)
+    for vdd, vddh in supplies[1:]:
+        vdd_points += [(end, vdd_points[-1][1]), (end + 20e-9, vdd)]
+        vddh_points += [(end, vddh_points[-1][1]), (end + 20e-9, vddh)]
+        end += step_periods * PERIOD
+        samples.append(end - 5e-9)
+    bits = trim_bits(trim)
+    lines = [
+        f"* bacorda mid-scale run {name}",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f".temp {temperature}",
+        f".param vdd={supplies[0][0]}",
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        top_level(folder),
+        "vvdd vdd_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vdd_points) + ")",
+        "rvdd vdd_s vdd 0.5",
+        "vvddh vddh_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vddh_points) + ")",
+        "rvddh vddh_s vddh 0.5",
+        "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10",
+        "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
+        f"vclk clk_s 0 pulse(0 {supplies[0][0]} {CLOCK_PERIOD / 2 - 1e-9:.9g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD:.9g})",
+        "rclk clk_s clk 50",
+        f"vrst rst_s 0 pwl(0 0 500n 0 501n {supplies[0][0]})",
+        "rrst rst_s rst_n 1k",
+        *(f"vcode{bit} code{bit} 0 {supplies[0][0] if MIDSCALE >> bit & 1 else 0}" for bit in range(10)),
+        *(f"vtrim{bit} trim{bit} 0 {supplies[0][0] if bits >> bit & 1 else 0}" for bit in range(5)),
+        "xdut vdd vddh 0 vrefh vrefl clk rst_n " + " ".join(f"code{bit}" for bit in range(10))
+        + " " + " ".join(f"trim{bit}" for bit in range(5)) + " sync vout bacorda",
+        "cload vout 0 2p",
+        "csync sync 0 20f",
+        f".tran 10n {end:.9g} uic",
+        *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)),
+        ".end",
+    ]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, len(samples)
+
+
+def simulate(path, count):
+    """Run a deck and return its sampled outputs; any ngspice error or missing value fails."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+        raise MeasureError(f"ngspice failed on {path.name}; see {log}")
+    values = log_values(text)
+    missing = [f"out{index}" for index in range(count) if f"out{index}" not in values]
+    if missing or re.search(r"(?im)^\s*out\d+\s*=\s*failed", text):
+        raise MeasureError(f"{path.name}: no value for {', '.join(missing) or 'a measure'}")
+    return [values[f"out{index}"] for index in range(count)]
+
+
+def offsets(name, temperature, trim, supplies):
+    path, count = deck(name, temperature, trim, supplies)
+    return [(volt - IDEAL_MIDSCALE) / LSB for volt in simulate(path, count)]
+
+
+def pick_trim(offset_lsb):
+    """Trim steps that cancel a measured mid-scale offset, and whether the part is out of range."""
+    steps = -round(offset_lsb * LSB / TRIM_STEP)
+    return max(-15, min(15, steps)), abs(steps) > 15
+
+
+def trim_step_deck():
+    """Block run of bias, buffer and trim_idac: the trim step at three temperatures and the four supply pairs."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    cases = [(temperature, vddh) for temperature in (-40, 27, 85) for vddh in (3.0, 3.3, 3.6)]
+    lines = [
+        "* bacorda trim step at three temperatures",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        ".param vddh_run=3.3 sign=0 magnitude=0",
+        "vvddh vddh 0 {vddh_run}",
+        "vrefh vrefh 0 0.85",
+        "vrefl vrefl 0 0.25",
+        f"vin vin 0 {IDEAL_MIDSCALE:.9g}",
+        "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
+        "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
+        *(f"vtr{bit} tr{bit} 0 {{(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
+        *(f"vtrn{bit} trn{bit} 0 {{vddh_run-(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
+        "vtr4 tr4 0 {sign*vddh_run}",
+        "vtrn4 trn4 0 {vddh_run-sign*vddh_run}",
+        "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
+        "cload vout 0 2p",
+        ".control",
+    ]
+    for index, (temperature, vddh) in enumerate(cases):
+        for name, sign, magnitude in (("up", 1, 15), ("down", 0, 15)):
+            lines += [f"option temp={temperature}", f"alterparam vddh_run={vddh}", f"alterparam sign={sign}",
+                      f"alterparam magnitude={magnitude}", "reset", "op", f"let {name}{index} = v(vout)"]
+        lines.append(f"print step{index} = (up{index} - down{index}) / 30")
+    lines += [".endc", ".end"]
+    path = folder / "trim_step.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, cases
+
+
+def trim_steps():
+    """{(temperature, vddh): step in volts} from one block run."""
+    path, cases = trim_step_deck()
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
+        raise MeasureError(f"ngspice failed on {path.name}; see {log}")
+    values = log_values(text)
+    found = {}
+    for index, case in enumerate(cases):
+        if f"step{index}" not in values:
+            raise MeasureError(f"{path.name}: no value for step{index}")
+        found[case] = values[f"step{index}"]
+    return found
+
+
+def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
+    """A mid-scale run of the output path alone: string, arrays with their reset and handover
+    switches, shifters, handover driver, bias, buffer and trim. At code 512 the trees and the bottom
+    plates stand still, so they are left out, while the reset, connect and handover sequence runs
+    as in the whole circuit from sources that stand for the control logic.
+    """
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    start = 0.3e-6
+    end = start + settle_periods * PERIOD
+    samples = [end - PERIOD - 5e-9, end - 5e-9]
+    vdd_points, vddh_points = [(0, supplies[0][0])], [(0, supplies[0][1])]
+    for vdd, vddh in supplies[1:]:
+        vdd_points += [(end, vdd_points[-1][1]), (end + 20e-9, vdd)]
+        vddh_points += [(end, vddh_points[-1][1]), (end + 20e-9, vddh)]
+        end += step_periods * PERIOD
+        samples.append(end - 5e-9)
+    select, reset_a, reset_b = [(0, 0)], [(0, 1)], [(0, 1)]
+
+    def step(points, time, level):
+        if points[-1][1] != level:
+            points += [(time, points[-1][1]), (time + 0.2e-9, level)]
+
+    periods = round((end - start) / PERIOD)
+    for index in range(periods):
+        begin = start + index * PERIOD
+        driving_b = index % 2 == 0
+        step(select, begin, 1 if driving_b else 0)
+        driving, idle = (reset_b, reset_a) if driving_b else (reset_a, reset_b)
+        step(driving, begin, 0)
+        step(idle, begin + 2 * CLOCK_PERIOD, 1)
+        step(idle, begin + 7 * CLOCK_PERIOD, 0)
+
+    def pwl(points, level):
+        return "pwl(" + " ".join(f"{t:.9g} {v * level:.6g}" for t, v in points) + ")"
+
+    core = supplies[0][0]
+    bits = trim_bits(trim)
+    tap = MIDSCALE // 64
+    lines = [
+        f"* bacorda output path at mid-scale, run {name}",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f".temp {temperature}",
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        "vvdd vdd_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vdd_points) + ")",
+        "rvdd vdd_s vdd 0.5",
+        "vvddh vddh_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vddh_points) + ")",
+        "rvddh vddh_s vddh 0.5",
+        "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10",
+        "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
+        "xstring vrefl " + " ".join(f"t{k}" for k in range(1, 16)) + " vrefh 0 ref_string",
+        f"vsel sel_s 0 {pwl(select, core)}", "rsel sel_s sel 1k",
+        f"vrsta rsta_s 0 {pwl(reset_a, core)}", "rrsta rsta_s rsta 1k",
+        f"vrstb rstb_s 0 {pwl(reset_b, core)}", "rrstb rstb_s rstb 1k",
+        "xlsra rsta rst_a rst_an vdd vddh 0 level_shifter",
+        "xlsrb rstb rst_b rst_bn vdd vddh 0 level_shifter",
+        "xlssel sel sel_h seln_h vdd vddh 0 level_shifter",
+        "xho sel_h seln_h ho_a hon_a ho_b hon_b vddh 0 handover_driver",
+        "xcdac vin " + f"t{tap} t{tap + 1} t{tap} t{tap + 1}" + " rst_a rst_b ho_a hon_a ho_b hon_b "
+        + " ".join(["vdd"] * 6 + ["0"] * 6 + ["0"] * 6 + ["vdd"] * 6) + " "
+        + " ".join(["vdd"] * 6 + ["0"] * 6 + ["0"] * 6 + ["vdd"] * 6) + " vdd 0 cdac_pair",
+        "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
+        "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
+        *(f"vtrim{bit} trim{bit} 0 {core if bits >> bit & 1 else 0}" for bit in range(5)),
+        *(f"xlst{bit} trim{bit} tr{bit} trn{bit} vdd vddh 0 level_shifter" for bit in range(5)),
+        "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
+        "cload vout 0 2p",
+        f".tran 10n {end:.9g} uic",
+        *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)),
+        ".end",
+    ]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, len(samples)
+
+
+def path_offsets(name, temperature, trim, supplies):
+    """Offsets in LSB: the two arrays at the first supply pair, then one reading a further pair."""
+    path, count = path_deck(name, temperature, trim, supplies)
+    return [(volt - IDEAL_MIDSCALE) / LSB for volt in simulate(path, count)]

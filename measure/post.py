@@ -1,0 +1,138 @@
+"""Figures of the whole-circuit benches, printed as 'name = value' for signoff.
+
+python3 -m measure.post BENCH [RUN_FOLDER]
+"""
+import os
+import sys
+from pathlib import Path
+
+from . import dac
+from .waves import LSB, MeasureError, at, read_schedule, read_wrdata
+
+ARRAY_CAPACITANCE = 64 * 62.5e-15
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def samples(bench, folder):
+    first, period, before, schedule = read_schedule(ROOT / "benches" / f"{bench}.json")
+    times, (vout, vin, select, _) = read_wrdata(Path(folder) / "wave.txt", 4)
+    return first, period, before, schedule, times, vout, vin, select
+
+
+def period_end(first, period, before, index):
+    return first + (index + 1) * period - before
+
+
+def array_of(times, select, first, period, index):
+    """Array that drives the buffer in a period, read from the shifted select in its middle."""
+    middle = first + (index + 0.5) * period
+    high = max(select)
+    if high < 1.0:
+        raise MeasureError("the array select never reaches a high level")
+    return "b" if at(times, select, middle) > high / 2 else "a"
+
+
+def function(folder):
+    first, period, before, schedule, times, vout, _, _ = samples("function", folder)
+    volts, start = {}, 0
+    for code, periods in schedule:
+        volts[code] = at(times, vout, period_end(first, period, before, start + periods))
+        start += periods
+    errors, step = dac.line_errors(volts)
+    print(f"error_lsb = {dac.worst(errors.values()):.6g}")
+    print(f"offset_lsb = {(volts[0] - 0.25) / LSB:.6g}")
+    print(f"gain_error_pct = {(step / LSB - 1) * 100:.6g}")
+    for code in sorted(volts):
+        print(f"code_{code:04d}_error_lsb = {errors[code]:.6g}")
+
+
+def by_array(bench, folder, reads):
+    """{array: {code: volts}} from the last reads periods of each code."""
+    first, period, before, schedule, times, vout, vin, select = samples(bench, folder)
+    found, start = {"a": {}, "b": {}}, 0
+    for code, periods in schedule:
+        if periods < reads + 2:
+            raise MeasureError(f"code {code} is held {periods} periods, too few to read it on both arrays")
+        for index in range(start + periods - reads + 1, start + periods + 1):
+            found[array_of(times, select, first, period, index)][code] = at(times, vout, period_end(first, period, before, index))
+        start += periods
+    if set(found["a"]) != set(found["b"]):
+        raise MeasureError("some codes were not read on both arrays")
+    return found
+
+
+def dnl(folder):
+    arrays = by_array("dnl", folder, 2)
+    figures = {name: dac.boundary_dnl(volts) for name, volts in arrays.items()}
+    print(f"boundary_abs_lsb = {dac.worst([v for one in figures.values() for v in one.values()]):.6g}")
+    for name, one in figures.items():
+        print(f"array_{name}_abs_lsb = {dac.worst(one.values()):.6g}")
+    print(f"cross_array_abs_lsb = {dac.worst(dac.cross_dnl(arrays['a'], arrays['b']).values()):.6g}")
+    for code in sorted(figures["a"]):
+        print(f"step_{code:04d}_a_lsb = {figures['a'][code]:.6g}")
+        print(f"step_{code:04d}_b_lsb = {figures['b'][code]:.6g}")
+    step = {code: (arrays["a"][code] - arrays["b"][code]) / LSB for code in arrays["a"]}
+    print(f"array_difference_lsb = {dac.worst(step.values()):.6g}")
+
+
+def settle(folder):
+    first, period, before, schedule, times, vout, _, _ = samples("settle", folder)
+    worst, start = 0.0, schedule[0][1]
+    for code, periods in schedule[1:]:
+        handover = first + (start + 1) * period
+        # the last period of a code carries the idle array's swing to the next code through C_XY
+        final = at(times, vout, period_end(first, period, before, start + periods - 1))
+        taken = dac.settle_time(times, vout, handover, handover + (periods - 1) * period, final, 0.5 * LSB)
+        print(f"settle_to_{code:04d}_us = {taken * 1e6:.6g}")
+        worst = max(worst, taken)
+        start += periods
+    print(f"settle_us = {worst * 1e6:.6g}")
+
+
+def hold(folder):
+    first, period, before, schedule, times, vout, vin, _ = samples("hold", folder)
+    worst, peaks, areas, steps, start = 0.0, [], [], [], 0
+    for code, periods in schedule:
+        begin, end = start + 3, start + periods
+        ends = [at(times, vout, period_end(first, period, before, index)) for index in range(begin, end)]
+        settled = sum(ends) / len(ends)
+        figure = dac.deviation(times, vout, first + begin * period, first + end * period, settled) / LSB
+        print(f"code_{code:04d}_deviation_lsb = {figure:.6g}")
+        worst = max(worst, figure)
+        for index in range(begin, end):
+            peak, area, step = dac.glitch(times, vin, first + index * period, 50e-9, 100e-9)
+            peaks.append(peak), areas.append(area), steps.append(step)
+        start += periods
+    print(f"deviation_lsb = {worst:.6g}")
+    print(f"glitch_peak_lsb = {dac.worst(peaks) / LSB:.6g}")
+    print(f"glitch_area_lsb_ns = {dac.worst(areas) / LSB * 1e9:.6g}")
+    print(f"handover_step_lsb = {dac.worst(steps) / LSB:.6g}")
+    print(f"handover_charge_fc = {dac.worst(steps) * ARRAY_CAPACITANCE * 1e15:.6g}")
+
+
+def startup(folder):
+    """The bias reading is the drop across the beta multiplier's resistor, about 0.27 V when running."""
+    times, (drop,) = read_wrdata(Path(folder) / "bias.txt", 1)
+    print(f"start_us = {dac.start_time(times, drop, 0.05, 0.02) * 1e6:.6g}")
+    print(f"bias_drop_v = {drop[-1]:.6g}")
+
+
+def main(argv):
+    benches = {"function": function, "dnl": dnl, "settle": settle, "hold": hold, "startup": startup}
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: python3 -m measure.post {{{','.join(benches)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("error: no run folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,175 @@
+"""Production trim of one part at the slow corner, as a command bench.
+
+The part is trimmed at 27 C and nominal supplies from its measured mid-scale output, then passes
+when its trimmed offset, its handover step and its boundary DNL are all inside their limits. The
+boundary DNL comes from block runs of the string and of each array, combined by the settled-output
+equation, since a whole-circuit record of every boundary is too long for each part.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .midscale import IDEAL_MIDSCALE, NOMINAL, PERIOD, deck, environment, offsets, pick_trim, simulate
+from .waves import LSB, MeasureError, log_values
+
+OFFSET_LIMIT = 0.75
+STEP_LIMIT = 0.5
+DNL_LIMIT = 0.5
+LEVELS = (0, 8, 15)
+CARRY_SEGMENT = 7
+CARRY_CODES = (15, 16, 31, 32, 47, 48)
+STATE = PERIOD / 16
+
+
+def run(path):
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "Error" in text or "simulation(s) aborted" in text or "Timestep too small" in text:
+        raise MeasureError(f"ngspice failed on {path.name}; see {log}")
+    return log_values(text)
+
+
+def string_taps(folder, header, netlist):
+    nodes = ["vrefl", *(f"t{k}" for k in range(1, 16)), "vrefh"]
+    path = folder / "string.sp"
+    path.write_text("\n".join([
+        "* bacorda string taps", f'.include "{header}"', ".temp 27", f'.include "{netlist}"',
+        "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10", "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
+        "xstring " + " ".join(nodes) + " 0 ref_string",
+        ".control", "op", *(f"let tap{k} = v({node})" for k, node in enumerate(nodes)),
+        *(f"print tap{k}" for k in range(17)), ".endc", ".end", ""]))
+    values = run(path)
+    if missing := [f"tap{k}" for k in range(17) if f"tap{k}" not in values]:
+        raise MeasureError(f"string.sp: no value for {', '.join(missing)}")
+    taps = [values[f"tap{k}"] for k in range(17)]
+    if any(b <= a for a, b in zip(taps, taps[1:])):
+        raise MeasureError("string taps are not monotonic")
+    return taps
+
+
+def conversions():
+    found = [(k, code) for k in LEVELS for code in (0, 63)]
+    return found + [(CARRY_SEGMENT, code) for code in CARRY_CODES]
+
+
+def array_deck(folder, header, netlist, taps):
+    """Both arrays run the reset and connect sequence side by side, one conversion a period."""
+    plan = conversions()
+    low, high = [(0, taps[plan[0][0]])], [(0, taps[plan[0][0] + 1])]
+    reset, bits_low, bits_high = [(0, 0)], {i: [(0, 1)] for i in range(6)}, {i: [(0, 0)] for i in range(6)}
+
+    def step(points, time, level):
+        points += [(time, points[-1][1]), (time + 0.1e-9, level)]
+
+    for index, (k, code) in enumerate(plan):
+        start = index * PERIOD
+        step(low, start + STATE, taps[k])
+        step(high, start + STATE, taps[k + 1])
+        for i in range(6):
+            step(bits_low[i], start + STATE, 0)
+            step(bits_high[i], start + STATE, 0)
+            step(bits_low[i], start + 2 * STATE, 1)
+            step(bits_low[i], start + 8 * STATE, 0 if code >> i & 1 else 1)
+            step(bits_high[i], start + 9 * STATE, 1 if code >> i & 1 else 0)
+        step(reset, start + 2 * STATE, 1)
+        step(reset, start + 7 * STATE, 0)
+    stop = len(plan) * PERIOD
+
+    def pwl(points, scale):
+        return "pwl(" + " ".join(f"{t:.9g} {v * scale if isinstance(scale, float) else v}" for t, v in points) + ")"
+
+    lines = ["* bacorda array block run", f'.include "{header}"', ".temp 27", f'.include "{netlist}"',
+             f".param vdd={NOMINAL[0]} vddh={NOMINAL[1]}", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}"]
+    for array in "ab":
+        lines += [f"vlo{array} lo{array}_s 0 " + pwl(low, None), f"rlo{array} lo{array}_s lo_{array} 1k",
+                  f"vhi{array} hi{array}_s 0 " + pwl(high, None), f"rhi{array} hi{array}_s hi_{array} 1k",
+                  f"vrst{array} rst_{array} 0 " + pwl(reset, NOMINAL[1])]
+        for i in range(6):
+            lines += [f"vbl{array}{i} bl_{array}{i} 0 " + pwl(bits_low[i], NOMINAL[0]),
+                      f"vbln{array}{i} bln_{array}{i} 0 " + pwl([(t, 1 - v) for t, v in bits_low[i]], NOMINAL[0]),
+                      f"vbh{array}{i} bh_{array}{i} 0 " + pwl(bits_high[i], NOMINAL[0]),
+                      f"vbhn{array}{i} bhn_{array}{i} 0 " + pwl([(t, 1 - v) for t, v in bits_high[i]], NOMINAL[0])]
+    lines += ["vho 0 ho_off 0", "vhon hon_on 0 {vddh}", "cvin vin 0 30f",
+              "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b ho_off hon_on ho_off hon_on "
+              + " ".join(f"{kind}_{array}{i}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for i in range(6))
+              + " vdd 0 cdac_pair",
+              f".tran 0.5n {stop:.9g}"]
+    for index in range(len(plan)):
+        at = (index + 1) * PERIOD - 2e-9
+        for array in "ab":
+            lines.append(f".meas tran top_{array}{index} find v(xcdac.top_{array},lo_{array}) at={at:.9g}")
+    lines += [".end", ""]
+    path = folder / "arrays.sp"
+    path.write_text("\n".join(lines))
+    values = run(path)
+    found = {}
+    for array in "ab":
+        for index, key in enumerate(plan):
+            name = f"top_{array}{index}"
+            if name not in values:
+                raise MeasureError(f"arrays.sp: no value for {name}")
+            found[(array, *key)] = values[name]
+    return found
+
+
+def array_dnl(taps, rise):
+    """Worst |DNL| of one array over the 15 boundaries and the carries, by the settled-output equation."""
+    pedestal = {k: rise[(k, 0)] for k in LEVELS}
+
+    def pedestal_at(k):
+        for (k0, k1) in ((0, 8), (8, 15)):
+            if k0 <= k <= k1:
+                return pedestal[k0] + (pedestal[k1] - pedestal[k0]) * (k - k0) / (k1 - k0)
+        raise MeasureError(f"segment {k} outside the measured levels")
+
+    full = sum((rise[(k, 63)] - pedestal[k]) / (taps[k + 1] - taps[k]) for k in LEVELS) / len(LEVELS)
+    weight = {code: (rise[(CARRY_SEGMENT, code)] - pedestal[CARRY_SEGMENT]) / (taps[CARRY_SEGMENT + 1] - taps[CARRY_SEGMENT])
+              for code in CARRY_CODES}
+
+    def output(k, fraction):
+        return taps[k] + pedestal_at(k) + fraction * (taps[k + 1] - taps[k])
+
+    lsb = (output(15, full) - output(0, 0)) / 1023
+    if not 0.5 * LSB < lsb < 2 * LSB:
+        return float("inf")
+    steps = [(output(k, 0) - output(k - 1, full)) / lsb - 1 for k in range(1, 16)]
+    for segment in (0, 7, 15):
+        span = taps[segment + 1] - taps[segment]
+        for below, above in ((15, 16), (31, 32), (47, 48)):
+            steps.append((weight[above] - weight[below]) * span / lsb - 1)
+    return max(abs(step) for step in steps)
+
+
+def main():
+    try:
+        env = environment()
+        folder, header, netlist = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        (before,) = offsets("before", 27, 0, [NOMINAL])
+        steps, out_of_range = pick_trim(before)
+        path, count = deck("after", 27, steps, [NOMINAL] * 3)
+        after = simulate(path, count)
+        trimmed = max(abs(volt - IDEAL_MIDSCALE) / LSB for volt in after)
+        handover = max(abs(b - a) / LSB for a, b in zip(after, after[1:]))
+        taps = string_taps(folder, header, netlist)
+        tops = array_deck(folder, header, netlist, taps)
+        dnl = max(array_dnl(taps, {key[1:]: value for key, value in tops.items() if key[0] == array}) for array in "ab")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    passed = not out_of_range and trimmed <= OFFSET_LIMIT and handover <= STEP_LIMIT and dnl <= DNL_LIMIT
+    print(f"pass = {int(passed)}")
+    print(f"offset_trimmed_lsb = {trimmed:.6g}")
+    print(f"handover_step_lsb = {handover:.6g}")
+    print(f"boundary_dnl_lsb = {dnl:.6g}")
+    print(f"trim_steps = {steps}")
+    print(f"trim_out_of_range = {int(out_of_range)}")
+    if not passed:
+        print(f"failing_seed = {os.environ.get('SIGNOFF_SEED', '0') or 0}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+import json
+
+import pytest
+
+from measure import dac, post
+from measure.waves import LSB, MeasureError, at, read_schedule, read_wrdata
+
+
+def ideal(code, offset=0.0, gain=1.0):
+    return 0.25 + offset + code * LSB * gain
+
+
+def write_wave(path, times, *columns):
+    path.write_text("".join(" ".join(f"{t:.12e} {c[i]:.12e}" for c in columns) + "\n" for i, t in enumerate(times)))
+
+
+# line errors
+
+def test_line_error_known_bow():
+    volts = {code: ideal(code) for code in (0, 256, 512, 1023)}
+    volts[512] += 0.3 * LSB
+    errors, step = dac.line_errors(volts)
+    assert errors[512] == pytest.approx(0.3, abs=1e-3)
+    assert step == pytest.approx(LSB, rel=1e-9)
+    assert dac.worst(errors.values()) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_line_error_ignores_offset_and_gain():
+    volts = {code: ideal(code, offset=3e-3, gain=1.02) for code in (0, 1, 2, 512, 1023)}
+    assert dac.worst(dac.line_errors(volts)[0].values()) < 1e-6
+
+
+def test_line_error_fails_on_stuck_output():
+    volts = {code: 0.25 for code in (0, 512, 1023)}
+    assert dac.worst(dac.line_errors(volts)[0].values()) == float("inf")
+
+
+def test_line_error_needs_both_ends():
+    with pytest.raises(MeasureError):
+        dac.line_errors({0: 0.25, 512: 0.55})
+
+
+def test_worst_takes_magnitude_in_both_orders():
+    assert dac.worst([0.1, -0.4, 0.2]) == pytest.approx(0.4)
+    assert dac.worst([-0.4, 0.1, 0.2][::-1]) == pytest.approx(0.4)
+    assert dac.worst([0.4, -0.1]) == dac.worst([-0.1, 0.4])
+    with pytest.raises(MeasureError):
+        dac.worst([])
+
+
+# dnl
+
+def test_boundary_dnl_known_step():
+    volts = {code: ideal(code) for code in (0, 63, 64, 127, 128, 1023)}
+    volts[64] += 0.4 * LSB
+    volts[127] -= 0.2 * LSB
+    found = dac.boundary_dnl(volts)
+    assert found[64] == pytest.approx(0.4, abs=2e-3)
+    assert found[128] == pytest.approx(0.2, abs=2e-3)
+    assert dac.worst(found.values()) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_boundary_dnl_sign_of_missing_code():
+    volts = {code: ideal(code) for code in (0, 63, 64, 1023)}
+    volts[64] = volts[63]
+    assert dac.boundary_dnl(volts)[64] == pytest.approx(-1.0, abs=2e-3)
+
+
+def test_cross_dnl_both_orders():
+    first = {code: ideal(code) for code in (0, 63, 64, 1023)}
+    second = dict(first)
+    second[63] += 0.3 * LSB
+    one = dac.cross_dnl(first, second)[64]
+    other = dac.cross_dnl(second, first)[64]
+    assert one == pytest.approx(other)
+    assert one == pytest.approx(0.3, abs=0.01)
+
+
+# settling and hold
+
+def test_settle_time_known_exponential():
+    import math
+    times = [i * 1e-9 for i in range(3001)]
+    volts = [0.25 if t < 1e-6 else 0.85 - 0.6 * math.exp(-(t - 1e-6) / 100e-9) for t in times]
+    taken = dac.settle_time(times, volts, 1e-6, 3e-6, 0.85, 0.5 * LSB)
+    assert taken == pytest.approx(100e-9 * math.log(0.6 / (0.5 * LSB)), abs=2e-9)
+
+
+def test_settle_time_falling_edge():
+    import math
+    times = [i * 1e-9 for i in range(2001)]
+    volts = [0.85 if t < 0.5e-6 else 0.25 + 0.6 * math.exp(-(t - 0.5e-6) / 50e-9) for t in times]
+    taken = dac.settle_time(times, volts, 0.5e-6, 2e-6, 0.25, 0.5 * LSB)
+    assert taken == pytest.approx(50e-9 * math.log(0.6 / (0.5 * LSB)), abs=2e-9)
+
+
+def test_settle_time_never_settles():
+    times = [i * 1e-9 for i in range(1001)]
+    volts = [0.25] * 1001
+    assert dac.settle_time(times, volts, 0, 1e-6, 0.85, 0.5 * LSB) == pytest.approx(1e-6)
+
+
+def test_deviation_and_glitch():
+    times = [i * 1e-9 for i in range(401)]
+    volts = [0.55 + (0.3e-3 if 200 <= i < 210 else 0.0) - (0.1e-3 if 300 <= i < 305 else 0.0) for i in range(401)]
+    assert dac.deviation(times, volts, 0, 400e-9, 0.55) == pytest.approx(0.3e-3)
+    peak, area, step = dac.glitch(times, volts, 200e-9, 50e-9, 80e-9)
+    assert peak == pytest.approx(0.3e-3)
+    assert area == pytest.approx(0.3e-3 * 10e-9, rel=0.15)
+    assert step == pytest.approx(0.0, abs=1e-12)
+
+
+def test_start_time_known_and_dead_bias():
+    times = [i * 10e-9 for i in range(1001)]
+    current = [0.0 if t < 2e-6 else 0.27 for t in times]
+    assert dac.start_time(times, current, 0.05, 0.02) == pytest.approx(1.99e-6)
+    slow = [0.27 * min(1.0, t / 8e-6) for t in times]
+    assert dac.start_time(times, slow, 0.05, 0.02) == pytest.approx(7.6e-6, abs=20e-9)
+    assert dac.start_time(times, [0.001] * 1001, 0.05, 0.02) == pytest.approx(10e-6)
+
+
+# files
+
+def test_wrdata_reads_pairs(tmp_path):
+    path = tmp_path / "w.txt"
+    write_wave(path, [0, 1e-9, 2e-9], [0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+    times, (first, second) = read_wrdata(path, 2)
+    assert at(times, first, 1.5e-9) == pytest.approx(0.25)
+    assert second == [1.0, 2.0, 3.0]
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n", "0 x 0 1\n1e-9 2 1e-9 3\n", "0 1 0 1\n0 1 0 1\n", "0 nan 0 1\n1 1 1 1\n"])
+def test_wrdata_refuses_garbled(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 2)
+
+
+def test_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt", 1)
+
+
+def test_at_refuses_outside():
+    with pytest.raises(MeasureError):
+        at([0, 1], [0, 1], 2)
+
+
+@pytest.mark.parametrize("plan", [{}, {"first_period_s": 1, "period_s": 1e-6, "sample_before_end_s": 0, "schedule": [[2000, 1]]},
+                                  {"first_period_s": 1, "period_s": 1e-6, "sample_before_end_s": 0, "schedule": []}])
+def test_schedule_refuses_bad(tmp_path, plan):
+    path = tmp_path / "s.json"
+    path.write_text(json.dumps(plan))
+    with pytest.raises(MeasureError):
+        read_schedule(path)
+
+
+# whole function figure from a synthetic record
+
+def synthetic_function(tmp_path, bow_code=None, bow=0.0):
+    first, period, before, schedule = read_schedule(post.ROOT / "benches" / "function.json")
+    total = sum(n for _, n in schedule) + 2
+    times = [i * 5e-9 for i in range(int((first + total * period) / 5e-9) + 1)]
+    vout, select = [], []
+    for t in times:
+        index = int((t - first) // period) if t >= first else -1
+        start, code = 0, schedule[0][0]
+        for entry_code, periods in schedule:
+            if start <= index - 1 < start + periods:
+                code = entry_code
+            start += periods
+        vout.append(ideal(code) + (bow * LSB if code == bow_code else 0.0))
+        select.append(3.3 if index % 2 == 0 else 0.0)
+    write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+
+
+def test_function_post_known_answer(tmp_path, capsys):
+    synthetic_function(tmp_path, bow_code=512, bow=0.7)
+    post.function(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_lsb"]) == pytest.approx(0.7, abs=0.01)
+    assert float(printed["code_0512_error_lsb"]) == pytest.approx(0.7, abs=0.01)
+
+
+def test_function_post_fails_without_record(tmp_path):
+    assert post.main(["post", "function", str(tmp_path)]) == 1
