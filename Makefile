@@ -16,6 +16,10 @@ netlists: $(NETLISTS)
 cells/cdac_pair.sch: tools/gen_cdac_pair.py
 	$(PYTHON) tools/gen_cdac_pair.py > $@
 
+SCRIPTED_CELLS = ref_string switch_tree level_shifter handover_driver buffer bias_betamult trim_idac
+$(SCRIPTED_CELLS:%=cells/%.sch): cells/%.sch: tools/schematics/%.py tools/schematics/xschem.py
+	$(PYTHON) tools/schematics/$*.py > $@
+
 # xschem needs a .xschem folder in HOME, and undo in memory when several start at once
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem

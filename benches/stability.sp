@@ -26,18 +26,13 @@ cload vout 0 2p
 set num_threads=1
 let margins = vector(3)
 let crossings = vector(3)
-let levels = vector(3)
-let levels[0] = 0.25
-let levels[1] = 0.55
-let levels[2] = 0.85
 let index = 0
-while index < 3
-  alterparam vin_dc = $&levels[$&index]
+foreach level 0.25 0.55 0.85
+  alterparam vin_dc = $level
   reset
   ac dec 40 10 1g
-  let loop = -v(vout)/v(vfb)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
+  let loop_db = db(-v(vout)/v(vfb))
+  let loop_phase = 180/pi*cph(-v(vout)/v(vfb))
   meas ac unity when loop_db=0 fall=1
   meas ac phase_at_unity find loop_phase at=unity
   let margins[index] = 180 + phase_at_unity
@@ -46,8 +41,13 @@ while index < 3
 end
 let pm_deg = vecmin(margins)
 let unity_mhz = vecmin(crossings)/1e6
+let pm_low_deg = margins[0]
+let pm_mid_deg = margins[1]
+let pm_high_deg = margins[2]
 print pm_deg
 print unity_mhz
-print margins
+print pm_low_deg
+print pm_mid_deg
+print pm_high_deg
 .endc
 .end

@@ -119,56 +119,60 @@ def pick_trim(offset_lsb):
     return max(-15, min(15, steps)), abs(steps) > 15
 
 
-def trim_step_deck():
-    """Block run of bias, buffer and trim_idac: the trim step at three temperatures and the four supply pairs."""
+def trim_step_decks():
+    """Block runs of bias, buffer and trim_idac: one deck a temperature, each at three VDDH levels."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    cases = [(temperature, vddh) for temperature in (-40, 27, 85) for vddh in (3.0, 3.3, 3.6)]
-    lines = [
-        "* bacorda trim step at three temperatures",
-        f'.include "{env["SIGNOFF_HEADER"]}"',
-        f'.include "{env["SIGNOFF_NETLIST"]}"',
-        ".param vddh_run=3.3 sign=0 magnitude=0",
-        "vvddh vddh 0 {vddh_run}",
-        "vrefh vrefh 0 0.85",
-        "vrefl vrefl 0 0.25",
-        f"vin vin 0 {IDEAL_MIDSCALE:.9g}",
-        "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
-        "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
-        *(f"vtr{bit} tr{bit} 0 {{(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
-        *(f"vtrn{bit} trn{bit} 0 {{vddh_run-(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
-        "vtr4 tr4 0 {sign*vddh_run}",
-        "vtrn4 trn4 0 {vddh_run-sign*vddh_run}",
-        "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
-        "cload vout 0 2p",
-        ".control",
-    ]
-    for index, (temperature, vddh) in enumerate(cases):
-        for name, sign, magnitude in (("up", 1, 15), ("down", 0, 15)):
-            lines += [f"option temp={temperature}", f"alterparam vddh_run={vddh}", f"alterparam sign={sign}",
-                      f"alterparam magnitude={magnitude}", "reset", "op", f"let {name}{index} = v(vout)"]
-        lines.append(f"print step{index} = (up{index} - down{index}) / 30")
-    lines += [".endc", ".end"]
-    path = folder / "trim_step.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path, cases
+    decks = []
+    for temperature in (-40, 27, 85):
+        lines = [
+            f"* bacorda trim step at {temperature} C",
+            f'.include "{env["SIGNOFF_HEADER"]}"',
+            f".temp {temperature}",
+            f'.include "{env["SIGNOFF_NETLIST"]}"',
+            ".param vddh_run=3.3 sign=0 magnitude=0",
+            "vvddh vddh 0 {vddh_run}",
+            "vrefh vrefh 0 0.85",
+            "vrefl vrefl 0 0.25",
+            f"vin vin 0 {IDEAL_MIDSCALE:.9g}",
+            "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
+            "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
+            *(f"vtr{bit} tr{bit} 0 {{(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
+            *(f"vtrn{bit} trn{bit} 0 {{vddh_run-(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
+            "vtr4 tr4 0 {sign*vddh_run}",
+            "vtrn4 trn4 0 {vddh_run-sign*vddh_run}",
+            "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
+            "cload vout 0 2p",
+            ".control",
+        ]
+        for index, vddh in enumerate((3.0, 3.3, 3.6)):
+            for name, sign in (("up", 1), ("down", 0)):
+                lines += [f"alterparam vddh_run={vddh}", f"alterparam sign={sign}", "alterparam magnitude=15",
+                          "reset", "op", f"let {name}{index} = v(vout)", f"print {name}{index}"]
+        lines += [".endc", ".end"]
+        path = folder / f"trim_step_{temperature + 40}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        decks.append((temperature, path))
+    return decks
 
 
 def trim_steps():
-    """{(temperature, vddh): step in volts} from one block run."""
-    path, cases = trim_step_deck()
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
-        raise MeasureError(f"ngspice failed on {path.name}; see {log}")
-    values = log_values(text)
+    """{(temperature, vddh): step in volts}, from the outputs at +15 and -15 steps."""
     found = {}
-    for index, case in enumerate(cases):
-        if f"step{index}" not in values:
-            raise MeasureError(f"{path.name}: no value for step{index}")
-        found[case] = values[f"step{index}"]
+    for temperature, path in trim_step_decks():
+        log = path.with_suffix(".log")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
+            raise MeasureError(f"ngspice failed on {path.name}; see {log}")
+        if f"TEMP = {temperature:.6f}" not in text:
+            raise MeasureError(f"{path.name} did not run at {temperature} C")
+        values = log_values(text)
+        for index, vddh in enumerate((3.0, 3.3, 3.6)):
+            if f"up{index}" not in values or f"down{index}" not in values:
+                raise MeasureError(f"{path.name}: no value for up{index} or down{index}")
+            found[(temperature, vddh)] = (values[f"up{index}"] - values[f"down{index}"]) / 30
     return found
 
 
@@ -180,20 +184,23 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    start = 0.3e-6
+    start = 1.5e-6
     end = start + settle_periods * PERIOD
     samples = [end - PERIOD - 5e-9, end - 5e-9]
-    vdd_points, vddh_points = [(0, supplies[0][0])], [(0, supplies[0][1])]
+    vdd_points, vddh_points = [(0, 0), (100e-9, supplies[0][0])], [(0, 0), (100e-9, supplies[0][1])]
+    # supply steps ramp over 100 ns in the middle of a period, away from the handover edges
     for vdd, vddh in supplies[1:]:
-        vdd_points += [(end, vdd_points[-1][1]), (end + 20e-9, vdd)]
-        vddh_points += [(end, vddh_points[-1][1]), (end + 20e-9, vddh)]
+        vdd_points += [(end + 0.3e-6, vdd_points[-1][1]), (end + 0.4e-6, vdd)]
+        vddh_points += [(end + 0.3e-6, vddh_points[-1][1]), (end + 0.4e-6, vddh)]
         end += step_periods * PERIOD
         samples.append(end - 5e-9)
     select, reset_a, reset_b = [(0, 0)], [(0, 1)], [(0, 1)]
 
+    # the shifters take their inputs from kit buffers as in the whole circuit: driven straight from a
+    # slow source through 1 kOhm, their latches stopped some mismatch runs on a time step too small
     def step(points, time, level):
         if points[-1][1] != level:
-            points += [(time, points[-1][1]), (time + 0.2e-9, level)]
+            points += [(time, points[-1][1]), (time + 1e-9, level)]
 
     periods = round((end - start) / PERIOD)
     for index in range(periods):
@@ -223,9 +230,12 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10",
         "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
         "xstring vrefl " + " ".join(f"t{k}" for k in range(1, 16)) + " vrefh 0 ref_string",
-        f"vsel sel_s 0 {pwl(select, core)}", "rsel sel_s sel 1k",
-        f"vrsta rsta_s 0 {pwl(reset_a, core)}", "rrsta rsta_s rsta 1k",
-        f"vrstb rstb_s 0 {pwl(reset_b, core)}", "rrstb rstb_s rstb 1k",
+        f"vsel sel_s 0 {pwl(select, core)}", "rsel sel_s sel_i 1k",
+        f"vrsta rsta_s 0 {pwl(reset_a, core)}", "rrsta rsta_s rsta_i 1k",
+        f"vrstb rstb_s 0 {pwl(reset_b, core)}", "rrstb rstb_s rstb_i 1k",
+        "xselbuf sel sel_i vdd 0 sg13g2_buf_1",
+        "xrstabuf rsta rsta_i vdd 0 sg13g2_buf_1",
+        "xrstbbuf rstb rstb_i vdd 0 sg13g2_buf_1",
         "xlsra rsta rst_a rst_an vdd vddh 0 level_shifter",
         "xlsrb rstb rst_b rst_bn vdd vddh 0 level_shifter",
         "xlssel sel sel_h seln_h vdd vddh 0 level_shifter",
@@ -239,7 +249,10 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         *(f"xlst{bit} trim{bit} tr{bit} trn{bit} vdd vddh 0 level_shifter" for bit in range(5)),
         "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
         "cload vout 0 2p",
-        f".tran 10n {end:.9g} uic",
+        # a 2 ns step limit and a tighter reltol carry the shifter and handover latches through their
+        # flips; looser settings stopped some mismatch samples on a time step too small
+        ".option reltol=1e-4",
+        f".tran 2n {end:.9g} uic",
         *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)),
         ".end",
     ]

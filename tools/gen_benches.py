@@ -93,10 +93,7 @@ def deck(name, spec):
             ".meas tran vdd_ua param='-idd*1e6'",
             ".meas tran vddh_ua param='-iddh*1e6'",
             ".meas tran reference_ua param='-iref*1e6'",
-            ".control",
-            "save i(vvdd) i(vvddh) i(vrefh) v(vout)",
-            "run",
-            ".endc",
+            ".save i(vvdd) i(vvddh) i(vrefh) v(vout)",
         ]
     else:
         lines += [

@@ -1,0 +1,112 @@
+`timescale 1ns/1ps
+
+module conv_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [9:0] code,
+    output logic       sync,
+    output logic       sel,
+    output logic       rst_a,
+    output logic       rst_b,
+    output logic [3:0] seg_a,
+    output logic [3:0] seg_b,
+    output logic [5:0] lo_a,
+    output logic [5:0] hi_a,
+    output logic [5:0] lo_b,
+    output logic [5:0] hi_b
+);
+
+    logic [3:0] state;
+    logic [3:0] state_next;
+    logic [5:0] bits;
+    logic       sel_next;
+
+    // the idle array's lines for the coming state
+    logic       idle_hold;
+    logic       idle_rst;
+    logic [5:0] idle_lo;
+    logic [5:0] idle_hi;
+    logic       idle_seg_load;
+
+    assign state_next = state + 4'd1;
+    assign sel_next   = (state_next == 4'd0) ? ~sel : sel;
+
+    always_comb begin
+        idle_hold     = 1'b0;
+        idle_rst      = 1'b0;
+        idle_lo       = 6'b000000;
+        idle_hi       = 6'b000000;
+        idle_seg_load = 1'b0;
+        case (state_next)
+            4'd0: idle_hold = 1'b1;
+            4'd1: idle_seg_load = 1'b1;
+            4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
+                idle_rst = 1'b1;
+                idle_lo  = 6'b111111;
+            end
+            4'd7: idle_lo = 6'b111111;
+            4'd8: idle_lo = ~bits;
+            default: begin
+                idle_lo = ~bits;
+                idle_hi = bits;
+            end
+        endcase
+    end
+
+    // period counter, select and code latch
+    // the counter rests on s15 in reset, so the first edge after release
+    // enters s0 and the first code is sampled at the end of that s0
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= 4'd15;
+            sel   <= 1'b0;
+            sync  <= 1'b0;
+            bits  <= 6'd0;
+        end else begin
+            state <= state_next;
+            sel   <= sel_next;
+            sync  <= (state_next == 4'd0);
+            if (state == 4'd0)
+                bits <= code[5:0];
+        end
+    end
+
+    // array a, idle while sel is high
+    // an array taking the buffer opens its reset switch on the s0 edge. This
+    // matters only after reset, when both arrays sit in reset on T0
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_a <= 1'b1;
+            seg_a <= 4'd0;
+            lo_a  <= 6'b111111;
+            hi_a  <= 6'b000000;
+        end else if (sel_next && !idle_hold) begin
+            rst_a <= idle_rst;
+            lo_a  <= idle_lo;
+            hi_a  <= idle_hi;
+            if (idle_seg_load)
+                seg_a <= code[9:6];
+        end else if (!sel_next && state_next == 4'd0) begin
+            rst_a <= 1'b0;
+        end
+    end
+
+    // array b, idle while sel is low
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_b <= 1'b1;
+            seg_b <= 4'd0;
+            lo_b  <= 6'b111111;
+            hi_b  <= 6'b000000;
+        end else if (!sel_next && !idle_hold) begin
+            rst_b <= idle_rst;
+            lo_b  <= idle_lo;
+            hi_b  <= idle_hi;
+            if (idle_seg_load)
+                seg_b <= code[9:6];
+        end else if (sel_next && state_next == 4'd0) begin
+            rst_b <= 1'b0;
+        end
+    end
+
+endmodule

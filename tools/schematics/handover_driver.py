@@ -1,0 +1,44 @@
+from xschem import SIDE_LAYOUT, Sheet
+
+NOR_NMOS_WIDTH, NOR_PMOS_WIDTH = 0.5, 6.0
+FIRST_WIDTH, SECOND_WIDTH = 3.0, 5.0
+NMOS_LENGTH, PMOS_LENGTH = 0.45, 0.4
+HV_NMOS, HV_PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+sheet = Sheet(**SIDE_LAYOUT)
+for index, (kind, net) in enumerate([("ipin", "SEL"), ("ipin", "SELN"), ("opin", "HO_A"), ("opin", "HON_A"),
+                                     ("opin", "HO_B"), ("opin", "HON_B"), ("iopin", "VDDH"), ("iopin", "VSS")]):
+    sheet.pin(kind, -1400, -400 + 40 * index, net, f"p_{net.lower()}")
+sheet.origin("tools/schematics/handover_driver.py", -1400, -620)
+
+sheet.text(-600, -520, "A side, on while SEL is low. GA = NOR(SEL, HO_B)")
+sheet.text(-600, 480, "B side, on while SEL is high. GB = NOR(SELN, HO_A)")
+sheet.text(-600, -490,
+           "Each gate line stays low until the other switch gate has fallen, so the switches break before they make.")
+
+for side, y, select, other in (("A", -300, "SEL", "HO_B"), ("B", 300, "SELN", "HO_A")):
+    middle, gate, on, on_bar = f"MID_{side}", f"G{side}", f"HO_{side}", f"HON_{side}"
+    sheet.text(-600, y - 140, f"cross-coupled NOR, side {side}")
+    sheet.mos(HV_PMOS, f"MPS{side}", middle, select, "VDDH", "VDDH", NOR_PMOS_WIDTH, PMOS_LENGTH,
+              "select input at the rail end because it settles first, as wide as MPF", at=(-600, y - 60))
+    sheet.mos(HV_PMOS, f"MPF{side}", gate, other, middle, "VDDH", NOR_PMOS_WIDTH, PMOS_LENGTH,
+              "feedback input at the output end, 6 um to keep the float near 0.2 ns at ss_cold", at=(-600, y + 60))
+    sheet.mos(HV_NMOS, f"MNS{side}", gate, select, "VSS", "VSS", NOR_NMOS_WIDTH, NMOS_LENGTH,
+              "small, the gate line only drives MP1/MN1", at=(400, y - 60))
+    sheet.mos(HV_NMOS, f"MNF{side}", gate, other, "VSS", "VSS", NOR_NMOS_WIDTH, NMOS_LENGTH,
+              f"as MNS{side}", at=(400, y + 60))
+
+    sheet.text(1400, y - 140, f"dummy driver and switch driver, side {side}")
+    sheet.mos(HV_PMOS, f"MP1{side}", on_bar, gate, "VDDH", "VDDH", FIRST_WIDTH, PMOS_LENGTH,
+              "equal widths: HON falls fast to shorten the float and rises slower, "
+              "so the switch opens before its dummies form", at=(1400, y - 60))
+    sheet.mos(HV_NMOS, f"MN1{side}", on_bar, gate, "VSS", "VSS", FIRST_WIDTH, NMOS_LENGTH, "as MP1", at=(1400, y + 60))
+    sheet.mos(HV_PMOS, f"MP2{side}", on, on_bar, "VDDH", "VDDH", SECOND_WIDTH, PMOS_LENGTH,
+              "5 um with MN2 cut the float charge by 10% against 3 um at ss, VDDH 3.0 V, 85 C", at=(2400, y - 60))
+    sheet.mos(HV_NMOS, f"MN2{side}", on, on_bar, "VSS", "VSS", SECOND_WIDTH, NMOS_LENGTH,
+              "as wide as MP2, so the stronger NMOS opens the switch early in the HON rise "
+              "and the dummies then take back the released charge", at=(2400, y + 60))
+
+    sheet.wire_load(f"CG{side}", gate, 1, "local Metal1, about 10 um", at=(3400, y - 60))
+    sheet.wire_load(f"CM{side}", middle, 0.5, "stack node, diffusion and 5 um of Metal1", at=(3400, y + 60))
+sheet.write()
