@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+PYTHON ?= /usr/bin/python3
 
 CELLS = ref_string switch_tree cdac_pair level_shifter handover_driver buffer bias_betamult trim_idac
 NETLISTS = $(CELLS:%=build/cells/%.spice)
@@ -35,16 +35,22 @@ build/rtl/conv_ctrl.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
 clean:
 	rm -rf build
 
-.PHONY: test main bench
-test:
-	/usr/bin/python3 -m pytest -q tests
+.PHONY: setup test main bench
+setup:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-pytest; }
+	@for tool in xschem ngspice iverilog signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-# the whole circuit converting walking codes at the typical corner
-main: all
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the whole circuit converting walking codes at the typical corner, then VOUT against the line
+MAIN_RUN = build/signoff/bacorda.sim.function/spec/function/tt
+main: setup all
 	signoff sim signoff/bacorda.toml function --corner tt
+	$(PYTHON) -m measure.post table $(MAIN_RUN)
 
 # one bench at one corner: make bench BENCH=hold CORNER=ss_cold
 BENCH ?= function
 CORNER ?= tt
-bench: all
+bench: setup all
 	signoff sim signoff/bacorda.toml $(BENCH) --corner $(CORNER)

@@ -46,14 +46,35 @@ def function(folder):
         print(f"code_{code:04d}_error_lsb = {errors[code]:.6g}")
 
 
+def table(folder):
+    """VOUT of the function bench against the line through codes 0 and 1023, one code a row."""
+    first, period, before, schedule, times, vout, _, select = samples("function", folder)
+    volts, arrays, start = {}, {}, 0
+    for code, periods in schedule:
+        volts[code] = at(times, vout, period_end(first, period, before, start + periods))
+        arrays[code] = array_of(times, select, first, period, start + periods)
+        start += periods
+    errors, step = dac.line_errors(volts)
+    print(f"{'code':>6} {'array':>5} {'VOUT (V)':>10} {'line (V)':>10} {'error (LSB)':>12}")
+    for code in sorted(volts):
+        line = volts[0] + code * step
+        print(f"{code:6d} {arrays[code]:>5} {volts[code]:10.6f} {line:10.6f} {errors[code]:12.3f}")
+    print(f"worst {dac.worst(errors.values()):.3f} LSB; LSB of the line {step * 1e3:.5f} mV against {LSB * 1e3:.5f} mV ideal")
+
+
 def by_array(bench, folder, reads):
-    """{array: {code: volts}} from the last reads periods of each code."""
+    """{array: {code: volts}} from the reads periods before the last one of each code.
+
+    Those periods follow the second handover, and in them the idle array is prepared with the same
+    code, so neither the memory of the buffer node nor the idle array's swing to the next code
+    (through C_XY) is in the reading.
+    """
     first, period, before, schedule, times, vout, vin, select = samples(bench, folder)
     found, start = {"a": {}, "b": {}}, 0
     for code, periods in schedule:
         if periods < reads + 2:
             raise MeasureError(f"code {code} is held {periods} periods, too few to read it on both arrays")
-        for index in range(start + periods - reads + 1, start + periods + 1):
+        for index in range(start + periods - reads, start + periods):
             found[array_of(times, select, first, period, index)][code] = at(times, vout, period_end(first, period, before, index))
         start += periods
     if set(found["a"]) != set(found["b"]):
@@ -118,7 +139,7 @@ def startup(folder):
 
 
 def main(argv):
-    benches = {"function": function, "dnl": dnl, "settle": settle, "hold": hold, "startup": startup}
+    benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold, "startup": startup}
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(f"usage: python3 -m measure.post {{{','.join(benches)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2

@@ -52,7 +52,7 @@ def string_taps(folder, header, netlist):
 
 def conversions():
     found = [(k, code) for k in LEVELS for code in (0, 63)]
-    return found + [(CARRY_SEGMENT, code) for code in CARRY_CODES]
+    return found + [(CARRY_SEGMENT, code) for code in (0, *CARRY_CODES)]
 
 
 def array_deck(folder, header, netlist, taps):
@@ -62,7 +62,7 @@ def array_deck(folder, header, netlist, taps):
     reset, bits_low, bits_high = [(0, 0)], {i: [(0, 1)] for i in range(6)}, {i: [(0, 0)] for i in range(6)}
 
     def step(points, time, level):
-        points += [(time, points[-1][1]), (time + 0.1e-9, level)]
+        points += [(time, points[-1][1]), (time + 1e-9, level)]
 
     for index, (k, code) in enumerate(plan):
         start = index * PERIOD
@@ -96,11 +96,13 @@ def array_deck(folder, header, netlist, taps):
               "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b ho_off hon_on ho_off hon_on "
               + " ".join(f"{kind}_{array}{i}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for i in range(6))
               + " vdd 0 cdac_pair",
-              f".tran 0.5n {stop:.9g}"]
+              ".option reltol=1e-4",
+              f".tran 2n {stop:.9g}"]
     for index in range(len(plan)):
         at = (index + 1) * PERIOD - 2e-9
         for array in "ab":
-            lines.append(f".meas tran top_{array}{index} find v(xcdac.top_{array},lo_{array}) at={at:.9g}")
+            lines.append(f".meas tran top_{array}{index} find v(xcdac.top_{array}) at={at:.9g}")
+            lines.append(f".meas tran low_{array}{index} find v(lo_{array}) at={at:.9g}")
     lines += [".end", ""]
     path = folder / "arrays.sp"
     path.write_text("\n".join(lines))
@@ -108,16 +110,16 @@ def array_deck(folder, header, netlist, taps):
     found = {}
     for array in "ab":
         for index, key in enumerate(plan):
-            name = f"top_{array}{index}"
-            if name not in values:
-                raise MeasureError(f"arrays.sp: no value for {name}")
-            found[(array, *key)] = values[name]
+            top, low = f"top_{array}{index}", f"low_{array}{index}"
+            if top not in values or low not in values:
+                raise MeasureError(f"arrays.sp: no value for {top} or {low}")
+            found[(array, *key)] = values[top] - values[low]
     return found
 
 
 def array_dnl(taps, rise):
     """Worst |DNL| of one array over the 15 boundaries and the carries, by the settled-output equation."""
-    pedestal = {k: rise[(k, 0)] for k in LEVELS}
+    pedestal = {k: rise[(k, 0)] for k in (*LEVELS, CARRY_SEGMENT)}
 
     def pedestal_at(k):
         for (k0, k1) in ((0, 8), (8, 15)):

@@ -185,3 +185,123 @@ def test_function_post_known_answer(tmp_path, capsys):
 
 def test_function_post_fails_without_record(tmp_path):
     assert post.main(["post", "function", str(tmp_path)]) == 1
+
+
+def synthetic_dnl(tmp_path, a_shift=0.0, b_code=None, b_shift=0.0, next_kick=0.0):
+    """A record of the dnl schedule: array b may read one code high, and the last period of every
+    code may carry a kick from the idle array's swing to the next code."""
+    first, period, before, schedule = read_schedule(post.ROOT / "benches" / "dnl.json")
+    total = sum(n for _, n in schedule) + 2
+    times = [i * 10e-9 for i in range(int((first + total * period) / 10e-9) + 1)]
+    owner = []
+    start = 0
+    for code, periods in schedule:
+        owner += [(code, start + periods)] * periods
+        start += periods
+    vout, select = [], []
+    for t in times:
+        index = int((t - first) // period) if t >= first else -1
+        carried = owner[min(max(index - 1, 0), len(owner) - 1)]
+        code, last = carried
+        array_b = index % 2 == 0
+        volt = ideal(code) + a_shift * LSB * (not array_b)
+        if array_b and code == b_code:
+            volt += b_shift * LSB
+        if index == last:
+            volt += next_kick * LSB
+        vout.append(volt)
+        select.append(3.3 if array_b else 0.0)
+    write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+
+
+def printed(capsys):
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_dnl_post_known_step_on_one_array(tmp_path, capsys):
+    synthetic_dnl(tmp_path, b_code=512, b_shift=0.35)
+    post.dnl(tmp_path)
+    found = printed(capsys)
+    assert found["array_b_abs_lsb"] == pytest.approx(0.35, abs=0.01)
+    assert found["array_a_abs_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["boundary_abs_lsb"] == pytest.approx(0.35, abs=0.01)
+    assert found["step_0512_b_lsb"] == pytest.approx(0.35, abs=0.01)
+
+
+def test_dnl_post_ignores_kick_of_next_code(tmp_path, capsys):
+    synthetic_dnl(tmp_path, next_kick=0.8)
+    post.dnl(tmp_path)
+    assert printed(capsys)["boundary_abs_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_dnl_post_cross_array(tmp_path, capsys):
+    synthetic_dnl(tmp_path, a_shift=0.3)
+    post.dnl(tmp_path)
+    found = printed(capsys)
+    assert found["boundary_abs_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["cross_array_abs_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert found["array_difference_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_dnl_post_fails_without_select(tmp_path):
+    synthetic_dnl(tmp_path)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    flat = "\n".join(" ".join(words[:5] + ["0.0"] + words[6:]) for words in (line.split() for line in lines)) + "\n"
+    (tmp_path / "wave.txt").write_text(flat)
+    assert post.main(["post", "dnl", str(tmp_path)]) == 1
+
+
+# trim and production arithmetic
+
+from measure import midscale, production
+
+
+def test_trim_bits_sign_and_range():
+    assert midscale.trim_bits(5) == 16 | 5
+    assert midscale.trim_bits(-5) == 5
+    assert midscale.trim_bits(0) == 0
+    with pytest.raises(MeasureError):
+        midscale.trim_bits(16)
+
+
+def test_pick_trim_cancels_offset_both_signs():
+    # +3 LSB high needs steps that lower VOUT: 3 * 0.586 mV / 0.5 mV = 3.5, so 4 steps down
+    assert midscale.pick_trim(3.0) == (-4, False)
+    assert midscale.pick_trim(-3.0) == (4, False)
+    assert midscale.pick_trim(20.0) == (-15, True)
+
+
+def ideal_taps():
+    return [0.25 + k * 0.0375 for k in range(17)]
+
+
+def ideal_rises(taps, pedestal=0.0, extra=None):
+    rise = {}
+    for k, code in production.conversions():
+        rise[(k, code)] = pedestal + code / 64 * (taps[k + 1] - taps[k])
+    for key, value in (extra or {}).items():
+        rise[key] += value
+    return rise
+
+
+def test_array_dnl_ideal_and_known_carry():
+    taps = ideal_taps()
+    assert production.array_dnl(taps, ideal_rises(taps, pedestal=-0.5e-3)) == pytest.approx(0.0, abs=1e-6)
+    rise = ideal_rises(taps, extra={(production.CARRY_SEGMENT, 32): 0.3 * LSB * 64 / 64})
+    assert production.array_dnl(taps, rise) == pytest.approx(0.3, abs=0.01)
+
+
+def test_array_dnl_boundary_from_full_code_both_signs():
+    taps = ideal_taps()
+    low = {(k, 63): -0.2 * LSB for k in production.LEVELS}
+    high = {(k, 63): 0.2 * LSB for k in production.LEVELS}
+    assert production.array_dnl(taps, ideal_rises(taps, extra=low)) == pytest.approx(0.2, abs=0.01)
+    assert production.array_dnl(taps, ideal_rises(taps, extra=high)) == pytest.approx(0.2, abs=0.01)
+
+
+def test_array_dnl_missing_conversion_fails():
+    taps = ideal_taps()
+    rise = ideal_rises(taps)
+    del rise[(production.CARRY_SEGMENT, 0)]
+    with pytest.raises(KeyError):
+        production.array_dnl(taps, rise)
