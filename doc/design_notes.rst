@@ -61,6 +61,35 @@ Leakage offset on the buses at ff_hot
   most 0.013 LSB between segments. It is left in the design and belongs in the model's tap
   parameters.
 
+Level shifters and handover driver
+----------------------------------
+
+Handover charge of the first sizing
+  The first handover driver (2 um NOR PMOS, 1 um / 2 um inverters) left 3 fC on the buffer node
+  during the float (0.59 fC*ns) and a -0.31 LSB step on the new array. The complement line leads
+  the gate line by one inverter, so the outgoing switch's dummies formed while it still
+  conducted. A strong NMOS in the gate inverter, a slower complement rise and wider NOR devices
+  cut the float from 0.20 ns to 0.15 ns and the step to under 0.13 LSB.
+
+Shifter too slow under the handover driver
+  With 2 um long latch PMOS the shifted select took 7.9 ns at ss, VDDH 3.0 V, 85 C. They are now
+  1.5 um long, which gives 6.1 ns there and still flips at VDD 0.9 V with VDDH 3.6 V, -40 C, slow
+  NMOS against fast PMOS. A 1 um length failed to flip at VDD 0.85 V.
+
+Clock counted twice by the logic
+  An input bridge with separate low and high thresholds (0.4 V and 0.8 V) passed an unknown level
+  inside each CLK edge, and the Verilog counted 0 to x and x to 1 as two rising edges. Both
+  thresholds are now VDD/2.
+
+Logic time unit
+  The Icarus bridge advances in the Verilog time unit, which defaults to 1 s, so nothing moved.
+  Both logic files carry a 1 ns / 1 ps timescale.
+
+Path of the compiled logic
+  ngspice lower-cases the sim_args string even inside quotes, so a path with capitals was not
+  found and the logic ran with no ports, with only a warning. The benches link the compiled model
+  into the run folder under a lower-case name.
+
 Whole circuit
 -------------
 
@@ -91,3 +120,49 @@ Settling reference taken in the wrong period
   the measured settling never ended. The final value is now read in the period before, when
   both arrays carry the same code. The coupling itself stays in the design and is what C_XY
   is budgeted against.
+
+Handover glitch at VOUT
+  The first hold run at tt gave 1.67 LSB against 0.5 LSB. The output was quiet except for a spike
+  of about 1.5 LSB, under 1 ns wide, at each handover. During the float the buffer node dips by
+  about 14 mV (24 LSB), and the input pair's gate-source capacitance (30 um by 3 um devices)
+  carries that dip through the common source to the feedback gate, which is VOUT. A 40 kOhm rppd
+  in series with the input gate now filters the glitch before the pair. The resistor is outside
+  the feedback loop, so it leaves the phase margin unchanged, and it carries no DC current, so it
+  adds no offset. In a 4.6 us run at code 0 the worst excursion fell from 1.64 LSB to 0.39 LSB.
+  Its thermal noise, about 26 nV per root hertz, is an estimate and adds roughly 0.1 LSB rms over
+  the buffer's bandwidth. The glitch itself is made by the dummies of the incoming switch, which
+  release their charge one inverter before the switch conducts. Removing it at the source is
+  open work on the handover driver.
+
+Supply bench ran twice
+  The supply deck held both a .tran card and a control block with run, so ngspice ran the
+  transient twice and the second run reopened the logic's simulation, which cannot be reused.
+  The deck now has no control block.
+
+Mid-scale runs of the output path
+  The trim search runs the output path alone (string, arrays, shifters, handover driver, bias,
+  buffer and trim) at code 512, where the trees and bottom plates stand still. Three faults were
+  met there. A sequence that started at 0.3 us ran while the bias was still settling, and the
+  buffer's input capacitance changing with it drooped the output by 1 LSB within a period; the
+  sequence now starts at 2 us, past the bias start-up at every corner, and both arrays are held
+  in reset until s7 of the period before. The first period after that still read 0.4 mV low on
+  its array at tt, so the first supply pair is read in the second and third periods, which agree
+  with the whole circuit at code 512 within 0.07 mV. Supply steps placed on the handover edges, and shifter inputs
+  driven straight from a slow source, stopped some mismatch samples on a time step too small; the
+  supply steps now ramp in the middle of a period, the shifters take their inputs from kit
+  buffers as in the whole circuit, and these runs use a 2 ns step limit with reltol 1e-4.
+
+Kick of the idle array through the shared taps
+  The hold bench at tt still misses its row at mid-scale: 1.24 LSB at code 511, 0.99 LSB at 544
+  and 0.82 LSB at 512, against 0.27 to 0.43 LSB at codes 0, 43, 981 and 1023. The excursions come
+  about 40 ns into the idle array's reset (s2) and into its connect (s8 and s9), about 1 LSB each.
+  When the idle array resets, its top plate and bottom plates move by up to a segment and draw
+  their charge through its tree from taps that the active array also uses. The tree's on
+  resistance (about 8 kOhm at tt and 17 kOhm at ss_cold at the worst tap) with the 4 pF array
+  sets a time constant of 30 to 70 ns, so the tap moves by the tree current times the string's
+  Thevenin resistance (about 1 kOhm at mid-string) for long enough that the buffer follows.
+  The fix of finding R3 made the string's own time constant short but did not count the tree.
+  Tap decoupling does not help, because over 70 ns a few pF on a tap is a higher impedance than
+  the string. The row stays open until the architecture is changed (for example a lower-impedance
+  string at mid-scale, a slower and staged reset of the idle array, or a reset path that does not
+  load the shared taps), which needs its own review.

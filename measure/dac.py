@@ -78,3 +78,18 @@ def start_time(times, values, band, working):
         if abs(value - final) > band * abs(final):
             last = time
     return last
+
+
+def phase_edges(times, signals, start, stop):
+    """For each gate signal, the times it crosses half its swing inside the window."""
+    found = []
+    for values in signals:
+        high = max(values)
+        if high <= 0:
+            raise MeasureError("a gate signal never rises")
+        points = window(times, values, start, stop)
+        crossings = [t1 for (t0, v0), (t1, v1) in zip(points, points[1:]) if (v0 - high / 2) * (v1 - high / 2) < 0]
+        if not crossings:
+            raise MeasureError("a gate signal does not switch inside the period")
+        found.append(crossings)
+    return found

@@ -47,6 +47,13 @@ def top_level(folder):
     return re.sub(r'sim_args=\["\$ROOT/build/rtl/conv_ctrl\.vvp"\]', 'sim_args=["./conv_ctrl.vvp"]', text)
 
 
+def rails(vdd_points, vddh_points):
+    """Both supplies as piecewise-linear sources and both references, through their source impedance."""
+    return ["vvdd vdd_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vdd_points) + ")", "rvdd vdd_s vdd 0.5",
+            "vvddh vddh_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vddh_points) + ")", "rvddh vddh_s vddh 0.5",
+            "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10", "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10"]
+
+
 def deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
     """A mid-scale deck: nominal supplies until the code has settled, then each supply pair for step_periods."""
     env = environment()
@@ -68,12 +75,7 @@ def deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
         f".param vdd={supplies[0][0]}",
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         top_level(folder),
-        "vvdd vdd_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vdd_points) + ")",
-        "rvdd vdd_s vdd 0.5",
-        "vvddh vddh_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vddh_points) + ")",
-        "rvddh vddh_s vddh 0.5",
-        "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10",
-        "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
+        *rails(vdd_points, vddh_points),
         f"vclk clk_s 0 pulse(0 {supplies[0][0]} {CLOCK_PERIOD / 2 - 1e-9:.9g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD:.9g})",
         "rclk clk_s clk 50",
         f"vrst rst_s 0 pwl(0 0 500n 0 501n {supplies[0][0]})",
@@ -84,28 +86,39 @@ def deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
         + " " + " ".join(f"trim{bit}" for bit in range(5)) + " sync vout bacorda",
         "cload vout 0 2p",
         "csync sync 0 20f",
-        f".tran 10n {end:.9g} uic",
-        *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)),
-        ".end",
     ]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path, len(samples)
+    return finish(folder, name, lines, samples, end, "10n")
 
 
-def simulate(path, count):
-    """Run a deck and return its sampled outputs; any ngspice error or missing value fails."""
+def run_ngspice(path):
+    """Run a deck in its folder and return the values it printed; any ngspice error fails."""
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
         raise MeasureError(f"ngspice failed on {path.name}; see {log}")
-    values = log_values(text)
+    if re.search(r"(?im)^\s*\w+\s*=\s*failed", text):
+        raise MeasureError(f"{path.name}: a measure failed; see {log}")
+    return text, log_values(text)
+
+
+def simulate(path, count):
+    """The sampled outputs out0, out1 ... of a mid-scale deck."""
+    _, values = run_ngspice(path)
     missing = [f"out{index}" for index in range(count) if f"out{index}" not in values]
-    if missing or re.search(r"(?im)^\s*out\d+\s*=\s*failed", text):
-        raise MeasureError(f"{path.name}: no value for {', '.join(missing) or 'a measure'}")
+    if missing:
+        raise MeasureError(f"{path.name}: no value for {', '.join(missing)}")
     return [values[f"out{index}"] for index in range(count)]
+
+
+def finish(folder, name, lines, samples, end, max_step):
+    """Close a mid-scale deck with its transient and sampling measures, and write it."""
+    lines += [f".tran {max_step} {end:.9g} uic",
+              *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)), ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, len(samples)
 
 
 def offsets(name, temperature, trim, supplies):
@@ -160,15 +173,9 @@ def trim_steps():
     """{(temperature, vddh): step in volts}, from the outputs at +15 and -15 steps."""
     found = {}
     for temperature, path in trim_step_decks():
-        log = path.with_suffix(".log")
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
-            raise MeasureError(f"ngspice failed on {path.name}; see {log}")
+        text, values = run_ngspice(path)
         if f"TEMP = {temperature:.6f}" not in text:
             raise MeasureError(f"{path.name} did not run at {temperature} C")
-        values = log_values(text)
         for index, vddh in enumerate((3.0, 3.3, 3.6)):
             if f"up{index}" not in values or f"down{index}" not in values:
                 raise MeasureError(f"{path.name}: no value for up{index} or down{index}")
@@ -184,7 +191,7 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    start = 1.5e-6
+    start = 2.0e-6
     end = start + settle_periods * PERIOD
     samples = [end - PERIOD - 5e-9, end - 5e-9]
     vdd_points, vddh_points = [(0, 0), (100e-9, supplies[0][0])], [(0, 0), (100e-9, supplies[0][1])]
@@ -202,6 +209,11 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         if points[-1][1] != level:
             points += [(time, points[-1][1]), (time + 1e-9, level)]
 
+    # both arrays stay reset through the bias start-up and are released together at s7 of the
+    # period before the first; the first period's reading on array b still sits 0.4 mV low at tt,
+    # so the first supply pair is read in the two periods after it
+    step(reset_a, start - 9 * CLOCK_PERIOD, 0)
+    step(reset_b, start - 9 * CLOCK_PERIOD, 0)
     periods = round((end - start) / PERIOD)
     for index in range(periods):
         begin = start + index * PERIOD
@@ -223,12 +235,7 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         f'.include "{env["SIGNOFF_HEADER"]}"',
         f".temp {temperature}",
         f'.include "{env["SIGNOFF_NETLIST"]}"',
-        "vvdd vdd_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vdd_points) + ")",
-        "rvdd vdd_s vdd 0.5",
-        "vvddh vddh_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vddh_points) + ")",
-        "rvddh vddh_s vddh 0.5",
-        "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10",
-        "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
+        *rails(vdd_points, vddh_points),
         "xstring vrefl " + " ".join(f"t{k}" for k in range(1, 16)) + " vrefh 0 ref_string",
         f"vsel sel_s 0 {pwl(select, core)}", "rsel sel_s sel_i 1k",
         f"vrsta rsta_s 0 {pwl(reset_a, core)}", "rrsta rsta_s rsta_i 1k",
@@ -249,16 +256,11 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         *(f"xlst{bit} trim{bit} tr{bit} trn{bit} vdd vddh 0 level_shifter" for bit in range(5)),
         "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
         "cload vout 0 2p",
-        # a 2 ns step limit and a tighter reltol carry the shifter and handover latches through their
+        # a 2 ns step limit (below) and a tighter reltol carry the shifter and handover latches through their
         # flips; looser settings stopped some mismatch samples on a time step too small
         ".option reltol=1e-4",
-        f".tran 2n {end:.9g} uic",
-        *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)),
-        ".end",
     ]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path, len(samples)
+    return finish(folder, name, lines, samples, end, "2n")
 
 
 def path_offsets(name, temperature, trim, supplies):

@@ -94,6 +94,30 @@ def dnl(folder):
         print(f"step_{code:04d}_b_lsb = {figures['b'][code]:.6g}")
     step = {code: (arrays["a"][code] - arrays["b"][code]) / LSB for code in arrays["a"]}
     print(f"array_difference_lsb = {dac.worst(step.values()):.6g}")
+    phases(folder)
+
+
+def phases(folder):
+    """When array a's top-plate reset opens, its bit 5 leaves lo and reaches hi, in the first
+    period in which a is prepared with bit 5 set; times from the period's start."""
+    first, period, _, schedule = read_schedule(ROOT / "benches" / "dnl.json")
+    times, (reset, low, high) = read_wrdata(Path(folder) / "phases.txt", 3)
+    _, _, _, _, _, _, _, select = samples("dnl", folder)
+    start = 0
+    for code, periods in schedule:
+        for index in range(start, start + periods):
+            if code & 32 and array_of(times, select, first, period, index) == "b":
+                begin = first + index * period
+                edges = dac.phase_edges(times, [reset, low, high], begin, begin + period)
+                top_open, leave_low, reach_high = edges[0][-1], edges[1][-1], edges[2][-1]
+                print(f"phase_code = {code}")
+                print(f"phase_top_reset_opens_ns = {(top_open - begin) * 1e9:.6g}")
+                print(f"phase_bit5_leaves_lo_ns = {(leave_low - begin) * 1e9:.6g}")
+                print(f"phase_bit5_reaches_hi_ns = {(reach_high - begin) * 1e9:.6g}")
+                print(f"phase_order_ok = {int(top_open < leave_low < reach_high)}")
+                return
+        start += periods
+    raise MeasureError("no period prepares array a with bit 5 set")
 
 
 def settle(folder):
@@ -110,8 +134,8 @@ def settle(folder):
     print(f"settle_us = {worst * 1e6:.6g}")
 
 
-def hold(folder):
-    first, period, before, schedule, times, vout, vin, _ = samples("hold", folder)
+def hold(folder, bench="hold"):
+    first, period, before, schedule, times, vout, vin, _ = samples(bench, folder)
     worst, peaks, areas, steps, start = 0.0, [], [], [], 0
     for code, periods in schedule:
         begin, end = start + 3, start + periods
@@ -139,7 +163,8 @@ def startup(folder):
 
 
 def main(argv):
-    benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold, "startup": startup}
+    benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold,
+               "crossed": lambda folder: hold(folder, "crossed"), "startup": startup}
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(f"usage: python3 -m measure.post {{{','.join(benches)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2

@@ -6,12 +6,11 @@ boundary DNL comes from block runs of the string and of each array, combined by 
 equation, since a whole-circuit record of every boundary is too long for each part.
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from .midscale import IDEAL_MIDSCALE, NOMINAL, PERIOD, deck, environment, offsets, pick_trim, simulate
-from .waves import LSB, MeasureError, log_values
+from .midscale import IDEAL_MIDSCALE, NOMINAL, PERIOD, deck, environment, offsets, pick_trim, run_ngspice, simulate
+from .waves import LSB, MeasureError
 
 OFFSET_LIMIT = 0.75
 STEP_LIMIT = 0.5
@@ -20,16 +19,6 @@ LEVELS = (0, 8, 15)
 CARRY_SEGMENT = 7
 CARRY_CODES = (15, 16, 31, 32, 47, 48)
 STATE = PERIOD / 16
-
-
-def run(path):
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "Error" in text or "simulation(s) aborted" in text or "Timestep too small" in text:
-        raise MeasureError(f"ngspice failed on {path.name}; see {log}")
-    return log_values(text)
 
 
 def string_taps(folder, header, netlist):
@@ -41,7 +30,7 @@ def string_taps(folder, header, netlist):
         "xstring " + " ".join(nodes) + " 0 ref_string",
         ".control", "op", *(f"let tap{k} = v({node})" for k, node in enumerate(nodes)),
         *(f"print tap{k}" for k in range(17)), ".endc", ".end", ""]))
-    values = run(path)
+    values = run_ngspice(path)[1]
     if missing := [f"tap{k}" for k in range(17) if f"tap{k}" not in values]:
         raise MeasureError(f"string.sp: no value for {', '.join(missing)}")
     taps = [values[f"tap{k}"] for k in range(17)]
@@ -106,7 +95,7 @@ def array_deck(folder, header, netlist, taps):
     lines += [".end", ""]
     path = folder / "arrays.sp"
     path.write_text("\n".join(lines))
-    values = run(path)
+    values = run_ngspice(path)[1]
     found = {}
     for array in "ab":
         for index, key in enumerate(plan):

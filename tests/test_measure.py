@@ -212,6 +212,27 @@ def synthetic_dnl(tmp_path, a_shift=0.0, b_code=None, b_shift=0.0, next_kick=0.0
         vout.append(volt)
         select.append(3.3 if array_b else 0.0)
     write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+    write_wave(tmp_path / "phases.txt", times, *idle_gates(times, first, period, owner))
+
+
+def idle_gates(times, first, period, owner):
+    """Array a's reset and bit 5 gates, prepared while b drives (even periods), held otherwise."""
+    reset, low, high = [], [], []
+    for t in times:
+        index = int((t - first) // period) if t >= first else -1
+        prepared = owner[min(max(index, 0), len(owner) - 1)][0]
+        bit = bool(prepared & 32)
+        state = int((t - first - index * period) // (period / 16)) if index >= 0 else 15
+        if index % 2 == 0 and index >= 0:
+            reset.append(3.3 if 2 <= state <= 6 else 0.0)
+            low.append(0.0 if state == 1 or (state >= 8 and bit) else 1.2)
+            high.append(1.2 if state >= 9 and bit else 0.0)
+        else:
+            held = owner[min(max(index - 1, 0), len(owner) - 1)][0] & 32
+            reset.append(0.0)
+            low.append(0.0 if held else 1.2)
+            high.append(1.2 if held else 0.0)
+    return reset, low, high
 
 
 def printed(capsys):
@@ -222,6 +243,10 @@ def test_dnl_post_known_step_on_one_array(tmp_path, capsys):
     synthetic_dnl(tmp_path, b_code=512, b_shift=0.35)
     post.dnl(tmp_path)
     found = printed(capsys)
+    assert found["phase_order_ok"] == 1
+    assert found["phase_top_reset_opens_ns"] == pytest.approx(7 * 62.5, abs=11)
+    assert found["phase_bit5_leaves_lo_ns"] == pytest.approx(8 * 62.5, abs=11)
+    assert found["phase_bit5_reaches_hi_ns"] == pytest.approx(9 * 62.5, abs=11)
     assert found["array_b_abs_lsb"] == pytest.approx(0.35, abs=0.01)
     assert found["array_a_abs_lsb"] == pytest.approx(0.0, abs=0.01)
     assert found["boundary_abs_lsb"] == pytest.approx(0.35, abs=0.01)
@@ -305,3 +330,69 @@ def test_array_dnl_missing_conversion_fails():
     del rise[(production.CARRY_SEGMENT, 0)]
     with pytest.raises(KeyError):
         production.array_dnl(taps, rise)
+
+
+def synthetic_record(tmp_path, bench, value):
+    """A record of a bench's schedule where value(code, previous, index, time in period) gives VOUT."""
+    first, period, before, schedule = read_schedule(post.ROOT / "benches" / f"{bench}.json")
+    total = sum(n for _, n in schedule) + 2
+    owner, start = [], 0
+    for code, periods in schedule:
+        owner += [code] * periods
+        start += periods
+    times = [i * 2e-9 for i in range(int((first + total * period) / 2e-9) + 1)]
+    vout, select = [], []
+    for t in times:
+        index = int((t - first) // period) if t >= first else -1
+        code = owner[min(max(index - 1, 0), len(owner) - 1)]
+        previous = owner[min(max(index - 2, 0), len(owner) - 1)]
+        vout.append(value(code, previous, index, t - first - index * period))
+        select.append(3.3 if index % 2 == 0 else 0.0)
+    write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+
+
+def test_settle_post_known_time_constant(tmp_path, capsys):
+    import math
+
+    def value(code, previous, index, into):
+        if code == previous:
+            return ideal(code)
+        return ideal(code) + (ideal(previous) - ideal(code)) * math.exp(-into / 80e-9)
+
+    synthetic_record(tmp_path, "settle", value)
+    post.settle(tmp_path)
+    found = printed(capsys)
+    expected = 80e-9 * math.log(1023 / 0.5) * 1e6
+    assert found["settle_to_1023_us"] == pytest.approx(expected, abs=0.01)
+    assert found["settle_to_0000_us"] == pytest.approx(expected, abs=0.01)
+    assert found["settle_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_hold_post_known_spike_and_step(tmp_path, capsys):
+    def value(code, previous, index, into):
+        spike = 0.7 * LSB if 10e-9 <= into < 14e-9 and code == 544 else 0.0
+        return ideal(code) + spike + (0.1 * LSB if index % 2 else -0.1 * LSB)
+
+    synthetic_record(tmp_path, "hold", value)
+    post.hold(tmp_path)
+    found = printed(capsys)
+    assert found["code_0544_deviation_lsb"] == pytest.approx(0.8, abs=0.02)
+    assert found["code_0043_deviation_lsb"] == pytest.approx(0.1, abs=0.02)
+    assert found["deviation_lsb"] == pytest.approx(0.8, abs=0.02)
+    assert found["handover_step_lsb"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_phase_edges_order_and_missing_switch():
+    times = [i * 1e-9 for i in range(1001)]
+    reset = [3.3 if 125 <= i < 437 else 0.0 for i in range(1001)]
+    low = [1.2 if (125 <= i < 500) else 0.0 for i in range(1001)]
+    high = [1.2 if i >= 563 else 0.0 for i in range(1001)]
+    edges = dac.phase_edges(times, [reset, low, high], 0, 1e-6)
+    assert edges[0][-1] == pytest.approx(437e-9, abs=1.5e-9)
+    assert edges[1][-1] == pytest.approx(500e-9, abs=1.5e-9)
+    assert edges[2][-1] == pytest.approx(563e-9, abs=1.5e-9)
+    assert edges[0][-1] < edges[1][-1] < edges[2][-1]
+    swapped = dac.phase_edges(times, [reset, high, low], 0, 1e-6)
+    assert not swapped[0][-1] < swapped[1][-1] < swapped[2][-1]
+    with pytest.raises(MeasureError):
+        dac.phase_edges(times, [reset, [1.2] * 1001, high], 0, 1e-6)

@@ -27,6 +27,8 @@ BENCHES = {
     "settle": {"title": "bacorda settle bench: full-scale steps", "schedule": [(0, 4), (1023, 5), (0, 5)], "tail": 0},
     "hold": {"title": "bacorda hold bench: codes held for thirteen periods", "schedule": [(code, 13) for code in HOLD_CODES], "tail": 1},
     "supply": {"title": "bacorda supply bench: a new code every period", "schedule": [(code, 1) for code in SUPPLY_CODES], "tail": 0},
+    "crossed": {"title": "bacorda crossed-supply bench: codes held with the core rail low and VDDH high",
+                "schedule": [(1023, 6), (0, 6)], "tail": 1},
 }
 
 
@@ -96,11 +98,15 @@ def deck(name, spec):
             ".save i(vvdd) i(vvddh) i(vrefh) v(vout)",
         ]
     else:
+        # the dnl run also keeps array a's reset gate and its bit 5 bottom-plate gates, so that it
+        # shows the order of the phases
+        phases = ["v(xdut.rst_a)", "v(xdut.bla5)", "v(xdut.bha5)"] if name == "dnl" else []
         lines += [
             ".control",
-            "save v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
+            "save v(vout) v(xdut.vin) v(xdut.sel_h) v(sync) " + " ".join(phases),
             f"tran 10n {stop:.9g} uic",
             "wrdata wave.txt v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
+            *(["wrdata phases.txt " + " ".join(phases)] if phases else []),
             ".endc",
         ]
     lines += [".end", ""]
