@@ -2,6 +2,8 @@
 .param vdd=1.2 vddh=3.3
 .param vin_dc=0.55
 
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 0.5
 vvddh vddh_s 0 {vddh}
 rvddh vddh_s vddh 0.5
 vrefh vrefh 0 0.85
@@ -14,7 +16,13 @@ cin vin 0 4p
 
 xbias vbp vbn vcp vcn vddh 0 bias_betamult
 xbuf vin vout vfb fp fn vbp vbn vcp vcn vddh 0 buffer
-xtrim 0 0 0 0 0 vddh vddh vddh vddh vddh vrefh vrefl fp fn vbp vddh 0 trim_idac
+* trim code 0 through the shifters on the core rail, as in the macro
+xlst0 0 tr0 trn0 vdd vddh 0 level_shifter
+xlst1 0 tr1 trn1 vdd vddh 0 level_shifter
+xlst2 0 tr2 trn2 vdd vddh 0 level_shifter
+xlst3 0 tr3 trn3 vdd vddh 0 level_shifter
+xlst4 0 tr4 trn4 vdd vddh 0 level_shifter
+xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac
 
 * loop opened at the feedback gate: closed for the operating point, open above a millihertz
 lbreak vout vfb 1k

@@ -122,17 +122,19 @@ Settling reference taken in the wrong period
   is budgeted against.
 
 Handover glitch at VOUT
-  The first hold run at tt gave 1.67 LSB against 0.5 LSB. The output was quiet except for a spike
-  of about 1.5 LSB, under 1 ns wide, at each handover. During the float the buffer node dips by
-  about 14 mV (24 LSB), and the input pair's gate-source capacitance (30 um by 3 um devices)
-  carries that dip through the common source to the feedback gate, which is VOUT. A 40 kOhm rppd
-  in series with the input gate now filters the glitch before the pair. The resistor is outside
-  the feedback loop, so it leaves the phase margin unchanged, and it carries no DC current, so it
-  adds no offset. In a 4.6 us run at code 0 the worst excursion fell from 1.64 LSB to 0.39 LSB.
-  Its thermal noise, about 26 nV per root hertz, is an estimate and adds roughly 0.1 LSB rms over
-  the buffer's bandwidth. The glitch itself is made by the dummies of the incoming switch, which
-  release their charge one inverter before the switch conducts. Removing it at the source is
-  open work on the handover driver.
+  The first hold run at tt gave 1.67 LSB against 0.5 LSB, with a spike of about 1.5 LSB, under
+  1 ns wide, at each handover. During the float the buffer node dips by about 14 mV (24 LSB), and
+  the input pair's gate-source capacitance (30 um by 3 um devices) carries that dip through the
+  common source to the feedback gate, which is VOUT. An rppd in series with the input gate now
+  filters the glitch before the pair. It carries no DC current, so it adds no offset. In a
+  4.6 us run at code 0 the worst excursion fell from 1.64 LSB to 0.54 LSB with 20 kOhm and to
+  0.39 LSB with 40 kOhm. The resistor is not wholly outside the loop, because at the loop's
+  unity-gain frequency the pair's Cgs lets the common source move the input gate, and 40 kOhm
+  took the phase margin from 72 to 60 degrees at ff_hot. 20 kOhm was kept, with 65.5 degrees
+  there. Its thermal noise, about 18 nV per root hertz, is an estimate and adds roughly 0.09 LSB
+  rms over the buffer's bandwidth. The glitch itself is made by the dummies of the incoming
+  switch, which release their charge one inverter before the switch conducts. Removing it at the
+  source is open work on the handover driver.
 
 Supply bench ran twice
   The supply deck held both a .tran card and a control block with run, so ngspice ran the

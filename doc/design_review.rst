@@ -110,3 +110,36 @@ A finding whose run belongs to the drawn core says so.
      - medium
      - The trim divider runs from VREFH to VREFL, and its current is reported as the reference's.
      - trim bench, whose supply steps move VDDH across its range. FIGURE_R13
+
+A second reading of the plan and the specification, with nothing simulated, added two cases.
+Both held for the plan and are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The rails may move apart (VDD 1.08 V with VDDH 3.6 V), where the shifters' cross-coupled PMOS
+       is 25 to 60% stronger than at ss_cold while the hv NMOS still has a few hundred mV of
+       overdrive. A stuck array-select shifter leaves one array on the buffer while it is reset,
+       so VOUT collapses to the segment base, and no corner moves the rails apart.
+     - high
+     - level_shifter is sized at VDD 1.08 V, VDDH 3.6 V, -40 C with slow NMOS against fast PMOS,
+       where it flips both ways with about 0.2 V of VDD to spare (block runs of the cell).
+     - The project's own row hold_crossed_supplies: the whole circuit holding codes 1023 and 0 at
+       ss_cold with VDDH raised to 3.6 V. FIGURE_C1
+   * - C2
+     - CODE was "sampled at the start of each period" and SYNC "high for the cycle in which CODE is
+       sampled", which reads either as the edge entering s0 or the edge leaving it. A user who
+       presents a code while SYNC is high loses it, or gets it one period late.
+     - medium
+     - CODE is captured on the rising CLK edge that ends the SYNC-high cycle, stated in the port
+       table and implemented in conv_ctrl, where that edge also loads the idle array's segment.
+     - Every clocked bench presents each code from half a period before that edge to half a
+       period after it. The logic bench, which must present each code only around that edge, is
+       not built yet and is listed in signoff/pending.

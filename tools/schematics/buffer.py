@@ -42,8 +42,8 @@ sheet.resistor("R1", "nz", "na", 1, rppd_length(8e3, 1),
                "moves the zero of Cc into the left half plane, above 1/gm of M12")
 sheet.text(0, -160,
            "FP takes the drain of the VIN device and FN the feedback device, so current added at FN raises VOUT.")
-sheet.resistor("R2", "VIN", "gate", 1, rppd_length(40e3, 1),
-               "40 kOhm with the input gate filters the handover glitch, which the pair's Cgs would pass to VOUT")
+sheet.resistor("R2", "VIN", "gate", 1, rppd_length(20e3, 1),
+               "20 kOhm with the input gate filters the handover glitch, which the pair's Cgs would pass to VOUT; 40 kOhm cost about 12 degrees of margin")
 sheet.wire_load("C2", "na", 10, "gate of M12 and Cc plate, 100 um of Metal2")
 sheet.wire_load("C3", "nm", 5, "mirror gates, 50 um of Metal2")
 sheet.wire_load("C4", "ntail", 5, "common source, 50 um of Metal2")
