@@ -104,8 +104,12 @@ Simulation rate
   The first whole-circuit run took about 40 CPU seconds per simulated microsecond. A transistor
   buffer on CLK turned every clock edge into a burst of short time steps in a circuit of about
   700 transistors, and a 0.5 ns print step capped the step size everywhere. The input pins now
-  load only the logic's input bridge and the maximum step is 10 ns, which brought the rate to
-  RATE_PLACEHOLDER.
+  load only the logic's input bridge, the maximum step is 10 ns, the tree and bottom-plate lines
+  are driven by inverter pairs, and the whole-circuit decks use reltol 1e-3 (the function bench
+  at tt agreed with reltol 1e-4 within 0.001 LSB at every code, in half the time). The rate is
+  now 7.1 CPU seconds per simulated microsecond, still over the 3 seconds of the plan. About
+  half of the time steps are the restarts after the two clock edges of every 62.5 ns state, and
+  each iteration evaluates about 600 PSP transistors.
 
 Co-simulation port width
   ngspice's Icarus bridge keeps each Verilog port in one 32-bit word, and a 36-bit output port

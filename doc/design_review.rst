@@ -24,21 +24,21 @@ A finding whose run belongs to the drawn core says so.
      - high
      - One sg13_hv NMOS reset switch (W 0.5 um, L 0.6 um) whose gate swings 0 to VDDH through a
        level shifter, so its overdrive barely changes over the 0.6 V span.
-     - dnl bench, all 15 boundaries, each array on its own. FIGURE_R1
+     - dnl bench, all 15 boundaries, each array on its own. In the full CI run the worst boundary DNL of either array is 0.008, 0.003 and 0.023 LSB at tt, ss_cold and ff_hot.
    * - R2
      - Top and bottom reset switches opening in the same state share the bottom switches' charge
        onto the floating top plate: about 0.53 LSB of boundary DNL, different on each array.
      - high
      - Bottom-plate sampling. At s7 only the top-plate switch opens, at s8 the bits that are 1
        leave lo, and at s9 they reach hi (break before make), all in whole CLK states of conv_ctrl.
-     - dnl bench and the phase order printed by the control in that run. FIGURE_R2
+     - dnl bench and the phase order printed by the control in that run. In the full CI run the idle array's top-plate reset opens 438 ns into the period (s7), bit 5 leaves lo at 501 ns (s8) and reaches hi at 563 ns (s9) at every corner, and the DNL is as in R1.
    * - R3
      - The idle array's reset and connect kick the shared taps. At code 43 the dip at VOUT is about
        0.36 LSB with a 16 kOhm string.
      - high
      - ref_string is about 4 kOhm in all, so R_unit * C_total is under 1 ns and the kick ends long
        before the buffer follows. The trim pairs take their gate step from a divider of their own.
-     - hold bench at codes 0, 43, 511, 512, 544, 981 and 1023. FIGURE_R3
+     - hold bench at codes 0, 43, 511, 512, 544, 981 and 1023. Missed: 1.22, 0.69 and 1.87 LSB at tt, ss_cold and ff_hot in the full CI run, worst at codes 511 to 544, because the trees' on resistance, not the string's, sets the length of the kick (doc/design_notes.rst). The row is in signoff/pending.
    * - R4
      - The interleaved arrays' top-plate straps run side by side, and 60 fF between them moves the
        active output by about 1 LSB when the idle array resets.
@@ -53,7 +53,7 @@ A finding whose run belongs to the drawn core says so.
      - high
      - Roles are named from s0. At s0 conv_ctrl toggles the array select, the old array's handover
        switch opens and then the prepared array's closes.
-     - function bench (the select toggles every period) and hold bench. FIGURE_R5
+     - function bench (the select toggles every period) and hold bench. In the full CI run the walking codes land within 0.52, 0.50 and 0.57 LSB of the line at tt, ss_cold and ff_hot.
    * - R6
      - A break-before-make gap made before the level shifters is spoiled by their skew, several ns
        at ss_cold, so at code 0 the switches make before they break.
@@ -61,19 +61,19 @@ A finding whose run belongs to the drawn core says so.
      - One shifter carries the select, and handover_driver (a cross-coupled sg13_hv NOR pair on
        VDDH) lets one gate rise only once the other is below vin + Vt. Each gate and its dummies
        are driven from one hv inverter.
-     - hold bench, which prints the handover glitch at the buffer input. FIGURE_R6
+     - hold bench, which prints the handover glitch at the buffer input. In the full CI run the switches break before they make at every corner. The buffer node still dips by up to 216 LSB for under a nanosecond in each gap, and the net step at the buffer input is 0.22, 0.14 and 0.27 LSB (0.51, 0.34 and 0.62 fC into 4 pF). A 20 kOhm input resistor keeps most of the dip from reaching VOUT through the input pair. The hold row is missed for the reason under R3.
    * - R7
      - Replica pairs driven with 37.5 mV sit on the tanh shoulder and lose 0.64 LSB of a full trim
        at -40 C, which takes the trimmed offset to 2.27 LSB.
      - medium
      - The trim divider step is 1/64 of the reference span (9.4 mV) and gm_in/gm_unit = 18.75.
-     - trim bench, which prints the step at -40 C, 27 C and 85 C with both supplies stepped. FIGURE_R7
+     - trim bench, which prints the step at -40 C, 27 C and 85 C with both supplies stepped. In the full CI run the step over 40 seeds at tt is 0.502 to 0.509 mV at -40 C, 0.501 to 0.507 mV at 27 C and 0.500 to 0.506 mV at 85 C, and no sample spreads by more than 2.2% over temperature and VDDH at any corner.
    * - R8
      - A full-scale step at ss_cold must settle within 1.5 us of the first handover, and that window
        ends on the idle array's reset, whose excursion reaches VOUT through C_XY.
      - medium
      - C_XY under 0.08% of C_total and the buffer-node memory under 0.9% (C_in under 36 fF).
-     - settle bench at ss_cold. FIGURE_R8 C_XY from the extracted cdac_pair belongs to the drawn
+     - settle bench at ss_cold. In the full CI run it settles in 1.08 us. C_XY from the extracted cdac_pair belongs to the drawn
        core, which is not built yet.
    * - R9
      - The handover gap on the VDD side lets the buffer input float up to 10 ns with 19 mV across
@@ -88,7 +88,7 @@ A finding whose run belongs to the drawn core says so.
      - 14,400 CPU seconds in all, 3 CPU seconds per simulated microsecond measured on the first
        deck, four runs a trim sample with the supplies stepped inside a run, and production DNL
        from block runs.
-     - The measured rate and the CI wall time in the README. FIGURE_R10
+     - The measured rate and the CI wall time in the README. The whole circuit runs at 7.1 CPU seconds per simulated microsecond and the last full CI run took 40 minutes, both over the plan and stated as unmet in the README.
    * - R11
      - C_XY at 0.15% of C_total with the idle array's 63 LSB swing moves the output by 0.093 LSB,
        taking the hold sum to 0.54 LSB.
@@ -103,13 +103,13 @@ A finding whose run belongs to the drawn core says so.
      - MSB-carry share cut to 0.05 LSB and A/B given 0.15 LSB. The dnl bench holds each code for
        four periods, so that it is read on both arrays, and prints each array and the cross-array
        figure.
-     - dnl bench. FIGURE_R12
+     - dnl bench. In the full CI run the cross-array DNL is 0.010, 0.004 and 0.023 LSB, and the two arrays differ by at most 0.20, 0.19 and 0.22 LSB at the same code, at tt, ss_cold and ff_hot.
    * - R13
      - A trim divider on VDDH moves the trim step with the rail by 20%, so a full trim of 12.8 LSB
        changes by 1.3 LSB across 3.0 to 3.6 V.
      - medium
      - The trim divider runs from VREFH to VREFL, and its current is reported as the reference's.
-     - trim bench, whose supply steps move VDDH across its range. FIGURE_R13
+     - trim bench, whose supply steps move VDDH across its range. In the full CI run the trimmed offset stays within 1.72, 1.52 and 1.96 LSB over 40 seeds at tt, ss_cold and ff_hot.
 
 A second reading of the plan and the specification, with nothing simulated, added two cases.
 Both held for the plan and are fixed.
@@ -132,7 +132,7 @@ Both held for the plan and are fixed.
      - level_shifter is sized at VDD 1.08 V, VDDH 3.6 V, -40 C with slow NMOS against fast PMOS,
        where it flips both ways with about 0.2 V of VDD to spare (block runs of the cell).
      - The project's own row hold_crossed_supplies: the whole circuit holding codes 1023 and 0 at
-       ss_cold with VDDH raised to 3.6 V. FIGURE_C1
+       ss_cold with VDDH raised to 3.6 V. In the full CI run it is 0.49 LSB.
    * - C2
      - CODE was "sampled at the start of each period" and SYNC "high for the cycle in which CODE is
        sampled", which reads either as the edge entering s0 or the edge leaving it. A user who

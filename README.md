@@ -30,13 +30,39 @@ CLK, RST_N, CODE[9:0] ─ conv_ctrl (SystemVerilog) ─ kit inverters ─ tree a
 
 Every figure below comes from the schematic (every analog block on transistors, with junction
 areas and estimated wire loads, and conv_ctrl running in ngspice's d_cosim on Icarus), from
-clocked transients of the reset, connect and handover sequence. None comes from an extracted
-layout, because the drawn core is not built yet. Each names the `signoff` run that made it.
+clocked transients of the reset, connect and handover sequence.
 
-RESULTS_TABLE
+All figures are from the last full CI run (`bash .ci/run` on a fresh clone, which runs
+`signoff run signoff/bacorda.toml`), on the schematic. Its last line was SIGNOFF OPEN: every
+failure is on the list in signoff/pending.
 
-The measured rate of the whole-circuit transient is RATE_FIGURE. The last full CI run
-(`bash .ci/run` on a fresh clone, 8 cores) took CI_WALL.
+| row | figure | limit | tt / ss_cold / ff_hot |
+|---|---|---|---|
+| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | 0.52 / 0.50 / 0.57 LSB |
+| dnl_boundary | worst DNL over the 15 boundaries and the major carries, each array | within 0.5 LSB | 0.008 / 0.003 / 0.023 LSB |
+| settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | 1.08 us at ss_cold |
+| hold | excursion over ten periods, handovers included | within 0.5 LSB | **1.22 / 0.69 / 1.87 LSB, missed** |
+| phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | 69.0 / 70.5 / 65.5 deg |
+| startup | bias within 5% after both supplies ramp in 1 us | at most 5 us | 0.90 / 1.56 / 0.97 us |
+| offset_trimmed | worst of 40 seeds, -40 C and 85 C, supplies stepped | within 2 LSB | 1.72 / 1.52 / 1.96 LSB |
+| offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | 1.68 / 1.66 / 1.69 LSB |
+| production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | 1.00 at ss_cold |
+| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | 142.9 uA at tt |
+| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | 0.49 LSB |
+
+The hold row is missed because the idle array's reset and connect kick the taps that the
+active array shares, and the trees make the kick long enough for the buffer to follow (about
+1 LSB at codes 511 to 544). The model, INL, logic bench, reset test and flow rows are not built
+yet, nor is the drawn core, so no figure here comes from an extracted layout. Both are listed
+in signoff/pending. At tt the VDD current is 0.9 uA without conv_ctrl, which runs in d_cosim,
+and the references supply 162.7 uA (string and trim divider), reported apart from the rails.
+The datasheet (doc/datasheet.md) gives more figures and the plots.
+
+The whole-circuit transient runs at 7.1 CPU seconds per simulated microsecond (the function
+bench at tt in the last full CI run: 328 s for 46.5 us on one core). That is over the plan's
+3 CPU seconds, even after the input buffers were removed and the drivers cut to inverter pairs.
+The last full CI run (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores) took 40
+minutes, over the 30 minutes aimed at. The dnl bench alone takes 23 minutes at each corner.
 
 ## Ports
 
