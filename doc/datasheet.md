@@ -49,7 +49,9 @@ codes 511 to 544 (doc/design_notes.rst).
 Forty fixed mismatch seeds at each corner, trimmed at 27 C and nominal supplies, then read at
 -40 C and 85 C with VDD and VDDH stepped over their ranges. The trim search runs the output path
 (string, arrays with their switches, shifters, handover driver, bias, buffer and trim) at code
-512, where the trees and bottom plates stand still.
+512, where the trees and bottom plates stand still. The trim step comes from operating points
+of the bias, buffer and trim block at +15 and -15 steps, at each temperature and at VDDH 3.0,
+3.3 and 3.6 V, in the same sample.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
