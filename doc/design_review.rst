@@ -88,7 +88,7 @@ A finding whose run belongs to the drawn core says so.
      - 14,400 CPU seconds in all, 3 CPU seconds per simulated microsecond measured on the first
        deck, four runs a trim sample with the supplies stepped inside a run, and production DNL
        from block runs.
-     - The measured rate and the CI wall time in the README. The whole circuit runs at 7.1 CPU seconds per simulated microsecond and the last full CI run took 40 minutes, both over the plan and stated as unmet in the README.
+     - The measured rate and the CI wall time in the README. The whole circuit runs at 7.1 CPU seconds per simulated microsecond and the last full CI run took 41 minutes, both over the plan and stated as unmet in the README.
    * - R11
      - C_XY at 0.15% of C_total with the idle array's 63 LSB swing moves the output by 0.093 LSB,
        taking the hold sum to 0.54 LSB.

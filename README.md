@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.md) gives more figures and the plots.
 The whole-circuit transient runs at 7.1 CPU seconds per simulated microsecond (the function
 bench at tt in the last full CI run: 328 s for 46.5 us on one core). That is over the plan's
 3 CPU seconds, even after the input buffers were removed and the drivers cut to inverter pairs.
-The last full CI run (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores) took 40
+The last full CI run (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores) took 41
 minutes, over the 30 minutes aimed at. The dnl bench alone takes 23 minutes at each corner.
 
 ## Ports
