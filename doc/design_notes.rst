@@ -172,3 +172,9 @@ Kick of the idle array through the shared taps
   the string. The row stays open until the architecture is changed (for example a lower-impedance
   string at mid-scale, a slower and staged reset of the idle array, or a reset path that does not
   load the shared taps), which needs its own review.
+
+Trim step the same at every temperature
+  The first trim-step run changed the temperature with an option inside one control block after
+  a .temp card, and ngspice kept the card's 27 C, so the three steps came out equal to six digits.
+  Each temperature now has its own deck with its own .temp, and the measurement fails unless
+  the log shows the run at that temperature.

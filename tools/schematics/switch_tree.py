@@ -3,7 +3,7 @@ from xschem import Sheet
 WIDTHS = [4, 6, 8, 12]
 LENGTH = 0.5
 
-sheet = Sheet(body_strap=True)
+sheet = Sheet(body_strap=True, mos_note=(40, -40, 0.12), part_note=(20, -10, 0.12))
 taps = [f"T{tap}" for tap in range(17)]
 selects = [f"S{bit}{suffix}" for bit in range(4) for suffix in ("", "N")]
 for index, net in enumerate(taps + selects + ["LO", "HI", "VDD", "VSS"]):
@@ -27,12 +27,15 @@ for column, (tree, offset, output) in enumerate([("lo", 0, "LO"), ("hi", 1, "HI"
                 gate_p = f"S{level}N" if state else f"S{level}"
                 y = (2 * pair + state) * 140 * 2 ** level
                 width = WIDTHS[level]
-                sheet.mos("sg13_lv_nmos", f"M{count + 1}{output}", tap, gate_n, node, "VSS", width, LENGTH, at=(x, y))
-                sheet.mos("sg13_lv_pmos", f"M{count + 2}{output}", node, gate_p, tap, "VDD", width, LENGTH,
+                reason = f"w {width} um sets level {level} series R, l 0.5 um conducts mid-rail cold"
+                sheet.mos("sg13_lv_nmos", f"M{count + 1}{output}", tap, gate_n, node, "VSS", width, LENGTH, reason,
+                          at=(x, y))
+                sheet.mos("sg13_lv_pmos", f"M{count + 2}{output}", node, gate_p, tap, "VDD", width, LENGTH, reason,
                           at=(x + 200, y))
                 count += 2
             y_load = int((2 * pair + 0.5) * 140 * 2 ** level)
-            sheet.wire_load(f"C{len(nodes)}{output}{level + 1}", node, 3 if level == 3 else 2, at=(x + 380, y_load))
+            sheet.wire_load(f"C{len(nodes)}{output}{level + 1}", node, 3 if level == 3 else 2, "local strap",
+                            at=(x + 380, y_load))
         inputs = nodes
 
 sheet.text(200, -240, "all TGs l 0.5 um, because a minimum-length TG passing 0.55 V is nearly off at 1.08 V and -40 C\n"
