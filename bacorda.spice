@@ -116,7 +116,7 @@ xtreeb VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VREFH
 + s0b s0nb s1b s1nb s2b s2nb s3b s3nb lo_b hi_b VDD VSS switch_tree
 
 * arrays
-xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b ho_a hon_a ho_b hon_b
+xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b rst_an rst_bn ho_a hon_a ho_b hon_b
 + bla0 bla1 bla2 bla3 bla4 bla5 blna0 blna1 blna2 blna3 blna4 blna5
 + bha0 bha1 bha2 bha3 bha4 bha5 bhna0 bhna1 bhna2 bhna3 bhna4 bhna5
 + blb0 blb1 blb2 blb3 blb4 blb5 blnb0 blnb1 blnb2 blnb3 blnb4 blnb5

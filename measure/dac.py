@@ -93,3 +93,22 @@ def phase_edges(times, signals, start, stop):
             raise MeasureError("a gate signal does not switch inside the period")
         found.append(crossings)
     return found
+
+
+def logic_ran(times, select, sync, first, period, count):
+    """Fails unless the shifted select toggled at every period boundary and SYNC pulsed exactly once
+    in every period of the record, so that a co-simulation that froze part-way is never read."""
+    select_high, sync_high = max(select), max(sync)
+    if select_high < 1.0 or sync_high < 0.5:
+        raise MeasureError("the array select or SYNC never reaches a high level")
+    levels = [at(times, select, first + (index + 0.5) * period) > select_high / 2 for index in range(count)]
+    for index, (before, after) in enumerate(zip(levels, levels[1:]), 1):
+        if before == after:
+            raise MeasureError(f"the array select did not toggle at the start of period {index}")
+    half = sync_high / 2
+    rises = [t1 for (t0, v0), (t1, v1) in zip(zip(times, sync), zip(times[1:], sync[1:])) if v0 < half <= v1]
+    for index in range(count):
+        begin = first + index * period - period / 4
+        found = sum(begin <= time < begin + period for time in rises)
+        if found != 1:
+            raise MeasureError(f"SYNC rose {found} times around period {index}, where once was expected")

@@ -17,6 +17,7 @@ CLOCK_PERIOD = 62.5e-9
 PERIOD = 16 * CLOCK_PERIOD
 FIRST_PERIOD = CLOCK_PERIOD / 2 + 8 * CLOCK_PERIOD
 TRIM_STEP = 0.5e-3
+START = 2.0e-6
 NOMINAL = (1.2, 3.3)
 SUPPLY_STEPS = [(1.08, 3.0), (1.32, 3.6), (1.08, 3.6), (1.32, 3.0)]
 
@@ -191,7 +192,7 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    start = 2.0e-6
+    start = START
     end = start + settle_periods * PERIOD
     samples = [end - PERIOD - 5e-9, end - 5e-9]
     vdd_points, vddh_points = [(0, 0), (100e-9, supplies[0][0])], [(0, 0), (100e-9, supplies[0][1])]
@@ -247,7 +248,7 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         "xlsrb rstb rst_b rst_bn vdd vddh 0 level_shifter",
         "xlssel sel sel_h seln_h vdd vddh 0 level_shifter",
         "xho sel_h seln_h ho_a hon_a ho_b hon_b vddh 0 handover_driver",
-        "xcdac vin " + f"t{tap} t{tap + 1} t{tap} t{tap + 1}" + " rst_a rst_b ho_a hon_a ho_b hon_b "
+        "xcdac vin " + f"t{tap} t{tap + 1} t{tap} t{tap + 1}" + " rst_a rst_b rst_an rst_bn ho_a hon_a ho_b hon_b "
         + " ".join(["vdd"] * 6 + ["0"] * 6 + ["0"] * 6 + ["vdd"] * 6) + " "
         + " ".join(["vdd"] * 6 + ["0"] * 6 + ["0"] * 6 + ["vdd"] * 6) + " vdd 0 cdac_pair",
         "xbias vbp vbn vcp vcn vddh 0 bias_betamult",

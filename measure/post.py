@@ -2,12 +2,13 @@
 
 python3 -m measure.post BENCH [RUN_FOLDER]
 """
+import json
 import os
 import sys
 from pathlib import Path
 
 from . import dac
-from .waves import LSB, MeasureError, at, read_schedule, read_wrdata
+from .waves import LSB, MeasureError, at, read_reads, read_schedule, read_wrdata
 
 ARRAY_CAPACITANCE = 64 * 62.5e-15
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def samples(bench, folder):
     first, period, before, schedule = read_schedule(ROOT / "benches" / f"{bench}.json")
-    times, (vout, vin, select, _) = read_wrdata(Path(folder) / "wave.txt", 4)
+    times, (vout, vin, select, sync) = read_wrdata(Path(folder) / "wave.txt", 4)
+    dac.logic_ran(times, select, sync, first, period, int((times[-1] - first) / period))
     return first, period, before, schedule, times, vout, vin, select
 
 
@@ -62,19 +64,19 @@ def table(folder):
     print(f"worst {dac.worst(errors.values()):.3f} LSB; LSB of the line {step * 1e3:.5f} mV against {LSB * 1e3:.5f} mV ideal")
 
 
-def by_array(bench, folder, reads):
-    """{array: {code: volts}} from the reads periods before the last one of each code.
+def by_array(bench, folder):
+    """{array: {code: volts}} from the periods that the schedule names for each code.
 
-    Those periods follow the second handover, and in them the idle array is prepared with the same
-    code, so neither the memory of the buffer node nor the idle array's swing to the next code
-    (through C_XY) is in the reading.
+    A code captured in period s is visible from period s + 1; the schedule reads it where neither
+    the memory of the buffer node nor the idle array's swing to a distant code is in the reading.
     """
+    path = ROOT / "benches" / f"{bench}.json"
     first, period, before, schedule, times, vout, vin, select = samples(bench, folder)
+    reads = read_reads(path, schedule)
     found, start = {"a": {}, "b": {}}, 0
-    for code, periods in schedule:
-        if periods < reads + 2:
-            raise MeasureError(f"code {code} is held {periods} periods, too few to read it on both arrays")
-        for index in range(start + periods - reads, start + periods):
+    for (code, periods), entry in zip(schedule, reads):
+        for number in entry:
+            index = start + number
             found[array_of(times, select, first, period, index)][code] = at(times, vout, period_end(first, period, before, index))
         start += periods
     if set(found["a"]) != set(found["b"]):
@@ -83,7 +85,7 @@ def by_array(bench, folder, reads):
 
 
 def dnl(folder):
-    arrays = by_array("dnl", folder, 2)
+    arrays = by_array("dnl", folder)
     figures = {name: dac.boundary_dnl(volts) for name, volts in arrays.items()}
     print(f"boundary_abs_lsb = {dac.worst([v for one in figures.values() for v in one.values()]):.6g}")
     for name, one in figures.items():
@@ -134,25 +136,72 @@ def settle(folder):
     print(f"settle_us = {worst * 1e6:.6g}")
 
 
+def tap_names(bench):
+    """The taps that a bench records, in the order of its taps.txt, or none."""
+    path = ROOT / "benches" / f"{bench}.json"
+    try:
+        names = json.loads(path.read_text()).get("taps", [])
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return [str(name) for name in names]
+
+
+def tap_name(segment):
+    return {0: "vrefl", 16: "vrefh"}.get(segment, f"t{segment}")
+
+
+def excursion(times, values, start, stop, ends):
+    """Worst departure inside a window from the mean of the values at the given period ends."""
+    settled = sum(at(times, values, time) for time in ends) / len(ends)
+    return dac.deviation(times, values, start, stop, settled)
+
+
 def hold(folder, bench="hold"):
-    first, period, before, schedule, times, vout, vin, _ = samples(bench, folder)
-    worst, peaks, areas, steps, start = 0.0, [], [], [], 0
+    first, period, before, schedule, times, vout, vin, select = samples(bench, folder)
+    names = tap_names(bench)
+    taps = dict(zip(names, read_wrdata(Path(folder) / "taps.txt", len(names))[1])) if names else {}
+    state = period / 16
+    worst, peaks, areas, steps, start = 0.0, [], [], {"a": [], "b": []}, 0
     for code, periods in schedule:
         begin, end = start + 3, start + periods
-        ends = [at(times, vout, period_end(first, period, before, index)) for index in range(begin, end)]
-        settled = sum(ends) / len(ends)
-        figure = dac.deviation(times, vout, first + begin * period, first + end * period, settled) / LSB
+        ends = [period_end(first, period, before, index) for index in range(begin, end)]
+        window_start, window_stop = first + begin * period, first + end * period
+        figure = excursion(times, vout, window_start, window_stop, ends) / LSB
         print(f"code_{code:04d}_deviation_lsb = {figure:.6g}")
         worst = max(worst, figure)
+
+        # the input and the taps under the active array, away from the handover's own dip
+        quiet = [(first + index * period + 2 * state, first + (index + 1) * period) for index in range(begin, end)]
+        print(f"code_{code:04d}_vin_lsb = {max(excursion(times, vin, a, b, ends) for a, b in quiet) / LSB:.6g}")
+        if taps:
+            for side, segment in (("lo", code >> 6), ("hi", (code >> 6) + 1)):
+                name = tap_name(segment)
+                if name not in taps:
+                    raise MeasureError(f"tap {name} under code {code} was not recorded")
+                found = excursion(times, taps[name], window_start, window_stop, ends) / LSB
+                print(f"code_{code:04d}_tap_{side}_lsb = {found:.6g}")
+
+        # at mid-scale the idle array's top-plate reset closes at s2 and opens at s7
+        if code == 512 and taps:
+            for label, (a, b) in (("s2", (2, 7)), ("s7", (7, 16))):
+                parts = [(first + index * period + a * state, first + index * period + b * state) for index in range(begin, end)]
+                for signal, values in (("vout", vout), ("vin", vin), ("tap", taps[tap_name(8)])):
+                    found = max(excursion(times, values, x, y, ends) for x, y in parts) / LSB
+                    print(f"code_0512_{label}_{signal}_lsb = {found:.6g}")
+
         for index in range(begin, end):
             peak, area, step = dac.glitch(times, vin, first + index * period, 50e-9, 100e-9)
-            peaks.append(peak), areas.append(area), steps.append(step)
+            peaks.append(peak), areas.append(area)
+            steps[array_of(times, select, first, period, index)].append(step)
         start += periods
     print(f"deviation_lsb = {worst:.6g}")
     print(f"glitch_peak_lsb = {dac.worst(peaks) / LSB:.6g}")
     print(f"glitch_area_lsb_ns = {dac.worst(areas) / LSB * 1e9:.6g}")
-    print(f"handover_step_lsb = {dac.worst(steps) / LSB:.6g}")
-    print(f"handover_charge_fc = {dac.worst(steps) * ARRAY_CAPACITANCE * 1e15:.6g}")
+    both = steps["a"] + steps["b"]
+    print(f"handover_step_lsb = {dac.worst(both) / LSB:.6g}")
+    print(f"handover_step_to_a_lsb = {dac.worst(steps['a']) / LSB:.6g}")
+    print(f"handover_step_to_b_lsb = {dac.worst(steps['b']) / LSB:.6g}")
+    print(f"handover_charge_fc = {dac.worst(both) * ARRAY_CAPACITANCE * 1e15:.6g}")
 
 
 def startup(folder):

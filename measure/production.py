@@ -58,7 +58,6 @@ def array_deck(folder, header, netlist, taps):
         step(low, start + STATE, taps[k])
         step(high, start + STATE, taps[k + 1])
         for i in range(6):
-            step(bits_low[i], start + STATE, 0)
             step(bits_high[i], start + STATE, 0)
             step(bits_low[i], start + 2 * STATE, 1)
             step(bits_low[i], start + 8 * STATE, 0 if code >> i & 1 else 1)
@@ -75,14 +74,15 @@ def array_deck(folder, header, netlist, taps):
     for array in "ab":
         lines += [f"vlo{array} lo{array}_s 0 " + pwl(low, None), f"rlo{array} lo{array}_s lo_{array} 1k",
                   f"vhi{array} hi{array}_s 0 " + pwl(high, None), f"rhi{array} hi{array}_s hi_{array} 1k",
-                  f"vrst{array} rst_{array} 0 " + pwl(reset, NOMINAL[1])]
+                  f"vrst{array} rst_{array} 0 " + pwl(reset, NOMINAL[1]),
+                  f"vrstn{array} rstn_{array} 0 " + pwl([(t, 1 - v) for t, v in reset], NOMINAL[1])]
         for i in range(6):
             lines += [f"vbl{array}{i} bl_{array}{i} 0 " + pwl(bits_low[i], NOMINAL[0]),
                       f"vbln{array}{i} bln_{array}{i} 0 " + pwl([(t, 1 - v) for t, v in bits_low[i]], NOMINAL[0]),
                       f"vbh{array}{i} bh_{array}{i} 0 " + pwl(bits_high[i], NOMINAL[0]),
                       f"vbhn{array}{i} bhn_{array}{i} 0 " + pwl([(t, 1 - v) for t, v in bits_high[i]], NOMINAL[0])]
     lines += ["vho 0 ho_off 0", "vhon hon_on 0 {vddh}", "cvin vin 0 30f",
-              "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b ho_off hon_on ho_off hon_on "
+              "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b rstn_a rstn_b ho_off hon_on ho_off hon_on "
               + " ".join(f"{kind}_{array}{i}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for i in range(6))
               + " vdd 0 cdac_pair",
               ".option reltol=1e-4",

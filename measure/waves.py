@@ -80,6 +80,21 @@ def read_schedule(path):
     return first, period, before, schedule
 
 
+def read_reads(path, schedule):
+    """The periods read of each entry, counted from the first in which its code is visible (1)."""
+    try:
+        reads = json.loads(Path(path).read_text())["reads"]
+        reads = [[int(number) for number in entry] for entry in reads]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no list of periods to read ({error})") from None
+    if len(reads) != len(schedule):
+        raise MeasureError(f"{path}: {len(reads)} lists of periods to read for {len(schedule)} codes")
+    for (code, periods), entry in zip(schedule, reads):
+        if not entry or any(not 1 <= number <= periods for number in entry):
+            raise MeasureError(f"{path}: code {code} is held {periods} periods and cannot be read in {entry}")
+    return reads
+
+
 def log_values(text):
     """{name: value} of the 'name = number' lines of an ngspice log; a name given twice keeps its last value."""
     found = {}

@@ -23,6 +23,7 @@ module conv_ctrl (
 
     // the idle array's lines for the coming state
     logic       idle_hold;
+    logic       idle_keep_lo;
     logic       idle_rst;
     logic [5:0] idle_lo;
     logic [5:0] idle_hi;
@@ -33,13 +34,19 @@ module conv_ctrl (
 
     always_comb begin
         idle_hold     = 1'b0;
+        idle_keep_lo  = 1'b0;
         idle_rst      = 1'b0;
         idle_lo       = 6'b000000;
         idle_hi       = 6'b000000;
         idle_seg_load = 1'b0;
         case (state_next)
             4'd0: idle_hold = 1'b1;
-            4'd1: idle_seg_load = 1'b1;
+            // only the bits on hi leave; a bit already on lo stays, so that no
+            // switch edge of the idle array reaches the shared taps without need
+            4'd1: begin
+                idle_seg_load = 1'b1;
+                idle_keep_lo  = 1'b1;
+            end
             4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
                 idle_rst = 1'b1;
                 idle_lo  = 6'b111111;
@@ -82,7 +89,8 @@ module conv_ctrl (
             hi_a  <= 6'b000000;
         end else if (sel_next && !idle_hold) begin
             rst_a <= idle_rst;
-            lo_a  <= idle_lo;
+            if (!idle_keep_lo)
+                lo_a <= idle_lo;
             hi_a  <= idle_hi;
             if (idle_seg_load)
                 seg_a <= code[9:6];
@@ -100,7 +108,8 @@ module conv_ctrl (
             hi_b  <= 6'b000000;
         end else if (!sel_next && !idle_hold) begin
             rst_b <= idle_rst;
-            lo_b  <= idle_lo;
+            if (!idle_keep_lo)
+                lo_b <= idle_lo;
             hi_b  <= idle_hi;
             if (idle_seg_load)
                 seg_b <= code[9:6];

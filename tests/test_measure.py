@@ -14,6 +14,12 @@ def write_wave(path, times, *columns):
     path.write_text("".join(" ".join(f"{t:.12e} {c[i]:.12e}" for c in columns) + "\n" for i, t in enumerate(times)))
 
 
+def sync_pulses(times, first, period, stop=None):
+    """SYNC high for the first of the sixteen states of every period, up to stop."""
+    return [1.2 if t >= first and (t - first) % period < period / 16 and (stop is None or t < stop) else 0.0
+            for t in times]
+
+
 # line errors
 
 def test_line_error_known_bow():
@@ -172,7 +178,7 @@ def synthetic_function(tmp_path, bow_code=None, bow=0.0):
             start += periods
         vout.append(ideal(code) + (bow * LSB if code == bow_code else 0.0))
         select.append(3.3 if index % 2 == 0 else 0.0)
-    write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+    write_wave(tmp_path / "wave.txt", times, vout, vout, select, sync_pulses(times, first, period))
 
 
 def test_function_post_known_answer(tmp_path, capsys):
@@ -189,29 +195,30 @@ def test_function_post_fails_without_record(tmp_path):
 
 def synthetic_dnl(tmp_path, a_shift=0.0, b_code=None, b_shift=0.0, next_kick=0.0):
     """A record of the dnl schedule: array b may read one code high, and the last period of every
-    code may carry a kick from the idle array's swing to the next code."""
+    code leans towards the next code by next_kick LSB for each full-scale swing of the idle array."""
     first, period, before, schedule = read_schedule(post.ROOT / "benches" / "dnl.json")
     total = sum(n for _, n in schedule) + 2
     times = [i * 10e-9 for i in range(int((first + total * period) / 10e-9) + 1)]
     owner = []
     start = 0
-    for code, periods in schedule:
-        owner += [(code, start + periods)] * periods
+    following = [code for code, _ in schedule[1:]] + [schedule[-1][0]]
+    for (code, periods), after in zip(schedule, following):
+        owner += [(code, start + periods, after)] * periods
         start += periods
     vout, select = [], []
     for t in times:
         index = int((t - first) // period) if t >= first else -1
         carried = owner[min(max(index - 1, 0), len(owner) - 1)]
-        code, last = carried
+        code, last, after = carried
         array_b = index % 2 == 0
         volt = ideal(code) + a_shift * LSB * (not array_b)
         if array_b and code == b_code:
             volt += b_shift * LSB
         if index == last:
-            volt += next_kick * LSB
+            volt += next_kick * LSB * (after - code) / 1023
         vout.append(volt)
         select.append(3.3 if array_b else 0.0)
-    write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+    write_wave(tmp_path / "wave.txt", times, vout, vout, select, sync_pulses(times, first, period))
     write_wave(tmp_path / "phases.txt", times, *idle_gates(times, first, period, owner))
 
 
@@ -253,10 +260,11 @@ def test_dnl_post_known_step_on_one_array(tmp_path, capsys):
     assert found["step_0512_b_lsb"] == pytest.approx(0.35, abs=0.01)
 
 
-def test_dnl_post_ignores_kick_of_next_code(tmp_path, capsys):
+def test_dnl_post_lean_of_next_code_enters_one_reading(tmp_path, capsys):
+    # the upper code of a pair is read once while the idle array swings 63 codes to the next pair
     synthetic_dnl(tmp_path, next_kick=0.8)
     post.dnl(tmp_path)
-    assert printed(capsys)["boundary_abs_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert printed(capsys)["boundary_abs_lsb"] == pytest.approx(0.8 * 63 / 1023, abs=0.003)
 
 
 def test_dnl_post_cross_array(tmp_path, capsys):
@@ -332,8 +340,9 @@ def test_array_dnl_missing_conversion_fails():
         production.array_dnl(taps, rise)
 
 
-def synthetic_record(tmp_path, bench, value):
-    """A record of a bench's schedule where value(code, previous, index, time in period) gives VOUT."""
+def synthetic_record(tmp_path, bench, value, tap=None):
+    """A record of a bench's schedule where value(code, previous, index, time in period) gives VOUT,
+    and tap(name, code, time in period), where given, the taps that the bench records."""
     first, period, before, schedule = read_schedule(post.ROOT / "benches" / f"{bench}.json")
     total = sum(n for _, n in schedule) + 2
     owner, start = [], 0
@@ -348,7 +357,20 @@ def synthetic_record(tmp_path, bench, value):
         previous = owner[min(max(index - 2, 0), len(owner) - 1)]
         vout.append(value(code, previous, index, t - first - index * period))
         select.append(3.3 if index % 2 == 0 else 0.0)
-    write_wave(tmp_path / "wave.txt", times, vout, vout, select, select)
+    write_wave(tmp_path / "wave.txt", times, vout, vout, select, sync_pulses(times, first, period))
+    if tap:
+        columns = []
+        for name in post.tap_names(bench):
+            column = []
+            for t in times:
+                index = int((t - first) // period) if t >= first else -1
+                column.append(tap(name, owner[min(max(index - 1, 0), len(owner) - 1)], t - first - index * period))
+            columns.append(column)
+        write_wave(tmp_path / "taps.txt", times, *columns)
+
+
+def steady_taps(name, code, into):
+    return {"vrefl": 0.25, "vrefh": 0.85}.get(name, 0.25 + 0.0375 * int(name[1:]) if name[1:].isdigit() else 0.0)
 
 
 def test_settle_post_known_time_constant(tmp_path, capsys):
@@ -373,13 +395,55 @@ def test_hold_post_known_spike_and_step(tmp_path, capsys):
         spike = 0.7 * LSB if 10e-9 <= into < 14e-9 and code == 544 else 0.0
         return ideal(code) + spike + (0.1 * LSB if index % 2 else -0.1 * LSB)
 
-    synthetic_record(tmp_path, "hold", value)
+    synthetic_record(tmp_path, "hold", value, steady_taps)
     post.hold(tmp_path)
     found = printed(capsys)
     assert found["code_0544_deviation_lsb"] == pytest.approx(0.8, abs=0.02)
     assert found["code_0043_deviation_lsb"] == pytest.approx(0.1, abs=0.02)
     assert found["deviation_lsb"] == pytest.approx(0.8, abs=0.02)
     assert found["handover_step_lsb"] == pytest.approx(0.2, abs=0.02)
+    assert found["handover_step_to_a_lsb"] == pytest.approx(0.2, abs=0.02)
+    assert found["code_0544_tap_lo_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_hold_post_taps_and_the_two_reset_edges_apart(tmp_path, capsys):
+    # at 512 the output moves 0.3 LSB after s2 and 0.6 LSB after s7, tap 8 moves 4 and 2 LSB;
+    # at 981 the upper tap (VREFH) stays and the lower one (T15) moves 3 LSB
+    state = 62.5e-9
+
+    def value(code, previous, index, into):
+        kick = 0.0
+        if code == 512:
+            kick = 0.3 * LSB if 2 * state + 10e-9 <= into < 2 * state + 30e-9 else 0.0
+            kick += 0.6 * LSB if 7 * state + 10e-9 <= into < 7 * state + 30e-9 else 0.0
+        return ideal(code) + kick
+
+    def tap(name, code, into):
+        kick = 0.0
+        if name == "t8" and code == 512:
+            kick = 4 * LSB if 2 * state <= into < 2 * state + 10e-9 else 0.0
+            kick -= 2 * LSB if 7 * state <= into < 7 * state + 10e-9 else 0.0
+        if name == "t15" and code == 981:
+            kick = 3 * LSB if 9 * state <= into < 9 * state + 10e-9 else 0.0
+        return steady_taps(name, code, into) + kick
+
+    synthetic_record(tmp_path, "hold", value, tap)
+    post.hold(tmp_path)
+    found = printed(capsys)
+    assert found["code_0512_s2_vout_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert found["code_0512_s7_vout_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert found["code_0512_s2_tap_lsb"] == pytest.approx(4, abs=0.05)
+    assert found["code_0512_s7_tap_lsb"] == pytest.approx(2, abs=0.05)
+    assert found["code_0512_tap_lo_lsb"] == pytest.approx(4, abs=0.05)
+    assert found["code_0512_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["code_0981_tap_lo_lsb"] == pytest.approx(3, abs=0.05)
+    assert found["code_0981_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["deviation_lsb"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_hold_post_fails_without_taps(tmp_path):
+    synthetic_record(tmp_path, "hold", lambda code, previous, index, into: ideal(code))
+    assert post.main(["post", "hold", str(tmp_path)]) == 1
 
 
 def test_phase_edges_order_and_missing_switch():
@@ -396,3 +460,51 @@ def test_phase_edges_order_and_missing_switch():
     assert not swapped[0][-1] < swapped[1][-1] < swapped[2][-1]
     with pytest.raises(MeasureError):
         dac.phase_edges(times, [reset, [1.2] * 1001, high], 0, 1e-6)
+
+
+# a co-simulation that froze part-way
+
+def test_logic_ran_accepts_a_whole_record():
+    first, period = 1e-6, 1e-6
+    times = [i * 5e-9 for i in range(int(12e-6 / 5e-9))]
+    select = [3.3 if t >= first and int((t - first) // period) % 2 == 0 else 0.0 for t in times]
+    dac.logic_ran(times, select, sync_pulses(times, first, period), first, period, 10)
+
+
+@pytest.mark.parametrize("stop", [4.5e-6, 9.5e-6])
+def test_logic_ran_refuses_a_select_that_stops(stop):
+    first, period = 1e-6, 1e-6
+    times = [i * 5e-9 for i in range(int(12e-6 / 5e-9))]
+    frozen = lambda t: min(t, stop)
+    select = [3.3 if t >= first and int((frozen(t) - first) // period) % 2 == 0 else 0.0 for t in times]
+    with pytest.raises(MeasureError, match="select"):
+        dac.logic_ran(times, select, sync_pulses(times, first, period), first, period, 10)
+
+
+def test_logic_ran_refuses_a_sync_that_stops_or_doubles():
+    first, period = 1e-6, 1e-6
+    times = [i * 5e-9 for i in range(int(12e-6 / 5e-9))]
+    select = [3.3 if t >= first and int((t - first) // period) % 2 == 0 else 0.0 for t in times]
+    with pytest.raises(MeasureError, match="SYNC"):
+        dac.logic_ran(times, select, sync_pulses(times, first, period, stop=6.2e-6), first, period, 10)
+    doubled = [max(a, b) for a, b in zip(sync_pulses(times, first, period), sync_pulses(times, first + period / 2, period))]
+    with pytest.raises(MeasureError, match="SYNC"):
+        dac.logic_ran(times, select, doubled, first, period, 10)
+
+
+def test_hold_post_refuses_a_frozen_record(tmp_path):
+    def value(code, previous, index, into):
+        return ideal(code)
+
+    synthetic_record(tmp_path, "hold", value)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    first, period, _, _ = read_schedule(post.ROOT / "benches" / "hold.json")
+    frozen_at = first + 20.5 * period
+    kept = []
+    for line in lines:
+        words = line.split()
+        if float(words[0]) > frozen_at:
+            words[5], words[7] = "0.0", "0.0"
+        kept.append(" ".join(words))
+    (tmp_path / "wave.txt").write_text("\n".join(kept) + "\n")
+    assert post.main(["post", "hold", str(tmp_path)]) == 1

@@ -15,15 +15,31 @@ CODE_EDGE = 1e-9
 SAMPLE_BEFORE_END = 5e-9
 
 WALKING = [0] + [1 << bit for bit in range(10)] + [1023] + [1023 ^ (1 << bit) for bit in range(10)]
-BOUNDARIES = sorted({0, 1023} | {code for k in range(1, 16) for code in (64 * k - 1, 64 * k)}
-                    | {64 * segment + carry for segment in (0, 7, 15) for carry in (15, 16, 31, 32, 47, 48)})
-HOLD_CODES = [0, 43, 511, 512, 544, 981, 1023]
+PAIRS = sorted([64 * k - 1 for k in range(1, 16)] + [64 * segment + carry for segment in (0, 7, 15) for carry in (15, 31, 47)])
+HOLD_CODES = [0, 43, 511, 512, 526, 544, 981, 1023]
+
+
+def dnl_schedule():
+    """Each pair of codes one LSB apart, in rising order, with the periods read on each array.
+
+    A code held n periods is visible in n periods after its capture; the first still holds the
+    buffer node's memory of the code before, and in the last the idle array takes the next code,
+    whose swing leans on the output through C_XY. The lower code of a pair is read in its second and
+    third, the upper one in its first (after a step of one LSB, so its memory is 0.01 LSB) and second.
+    That second reading carries the lean towards the next pair, at most 64 codes away.
+    """
+    plan = [(0, 4, [2, 3])]
+    for code in PAIRS:
+        plan += [(code, 3, [2, 3]), (code + 1, 2, [1, 2])]
+    return plan + [(1023, 3, [2, 3])]
+
+TAPS = ["vrefl", "t1", "t7", "t8", "t9", "t15", "vrefh"]
 SUPPLY_CODES = [0, 1023, 341, 682, 43, 981, 512, 511, 255, 768, 100, 900, 0, 1023, 544, 480, 5, 1018, 700, 300]
 
 BENCHES = {
     "function": {"title": "bacorda function bench: walking codes at 1 MS/s", "schedule": [(code, 2) for code in WALKING], "tail": 1},
     "dnl": {"title": "bacorda dnl bench: segment boundaries and major carries on both arrays",
-            "schedule": [(code, 4) for code in BOUNDARIES], "tail": 1},
+            "schedule": dnl_schedule(), "tail": 1},
     "settle": {"title": "bacorda settle bench: full-scale steps", "schedule": [(0, 4), (1023, 5), (0, 5)], "tail": 0},
     "hold": {"title": "bacorda hold bench: codes held for thirteen periods", "schedule": [(code, 13) for code in HOLD_CODES], "tail": 1},
     "supply": {"title": "bacorda supply bench: a new code every period", "schedule": [(code, 1) for code in SUPPLY_CODES], "tail": 0},
@@ -40,7 +56,7 @@ def code_source(bit, schedule):
     """A bit of CODE held for whole periods, changing half a period before its capture edge."""
     points, level = [(0, "0")], "0"
     start = 0
-    for code, periods in schedule:
+    for code, periods, *_ in schedule:
         new = "{vdd}" if code >> bit & 1 else "0"
         if new != level:
             change = max(FIRST_PERIOD + (start - 1) * CONVERSION_PERIOD + CONVERSION_PERIOD / 2, 2 * CODE_EDGE)
@@ -52,7 +68,7 @@ def code_source(bit, schedule):
 
 def deck(name, spec):
     schedule = spec["schedule"]
-    periods = sum(n for _, n in schedule) + 1 + spec["tail"]
+    periods = sum(entry[1] for entry in schedule) + 1 + spec["tail"]
     stop = FIRST_PERIOD + periods * CONVERSION_PERIOD
     lines = [
         f"* {spec['title']}",
@@ -95,18 +111,25 @@ def deck(name, spec):
             ".meas tran vdd_ua param='-idd*1e6'",
             ".meas tran vddh_ua param='-iddh*1e6'",
             ".meas tran reference_ua param='-iref*1e6'",
-            ".save i(vvdd) i(vvddh) i(vrefh) v(vout)",
+            ".save i(vvdd) i(vvddh) i(vrefh) v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
+            ".control",
+            "run",
+            "wrdata wave.txt v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
+            ".endc",
         ]
     else:
         # the dnl run also keeps array a's reset gate and its bit 5 bottom-plate gates, so that it
         # shows the order of the phases
         phases = ["v(xdut.rst_a)", "v(xdut.bla5)", "v(xdut.bha5)"] if name == "dnl" else []
+        # the hold run keeps the taps that its codes sit on
+        taps = [f"v({tap})" if tap.startswith("vref") else f"v(xdut.{tap})" for tap in TAPS] if name == "hold" else []
         lines += [
             ".control",
-            "save v(vout) v(xdut.vin) v(xdut.sel_h) v(sync) " + " ".join(phases),
+            "save v(vout) v(xdut.vin) v(xdut.sel_h) v(sync) " + " ".join(phases + taps),
             f"tran 10n {stop:.9g} uic",
             "wrdata wave.txt v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
             *(["wrdata phases.txt " + " ".join(phases)] if phases else []),
+            *(["wrdata taps.txt " + " ".join(taps)] if taps else []),
             ".endc",
         ]
     lines += [".end", ""]
@@ -118,7 +141,11 @@ def main():
     for name, spec in BENCHES.items():
         (root / "benches" / f"{name}.sp").write_text(deck(name, spec))
         plan = {"generator": "tools/gen_benches.py", "first_period_s": FIRST_PERIOD, "period_s": CONVERSION_PERIOD,
-                "sample_before_end_s": SAMPLE_BEFORE_END, "schedule": [[code, n] for code, n in spec["schedule"]]}
+                "sample_before_end_s": SAMPLE_BEFORE_END, "schedule": [[code, n] for code, n, *_ in spec["schedule"]]}
+        if any(len(entry) > 2 for entry in spec["schedule"]):
+            plan["reads"] = [entry[2] for entry in spec["schedule"]]
+        if name == "hold":
+            plan["taps"] = TAPS
         (root / "benches" / f"{name}.json").write_text(json.dumps(plan, indent=1) + "\n")
 
 

@@ -4,7 +4,7 @@
 UNIT = 6.4          # um, cap_cmim side of one 62.5 fF unit
 TERMINATION = 5.06  # um, 39.2 fF, one unit less the nominal top-plate parasitic
 BITS = 6
-SWITCH_WIDTH = 0.5  # um, bottom-plate TG width of one unit
+SWITCH_WIDTH = 0.15  # um, bottom-plate TG width of one unit
 SWITCH_LENGTH = 0.5
 STRAP_LOAD = "18f"
 COUPLING = "3f"
@@ -63,7 +63,7 @@ class Sheet:
 
 
 def ports():
-    names = ["VIN", "LO_A", "HI_A", "LO_B", "HI_B", "RST_A", "RST_B", "HO_A", "HON_A", "HO_B", "HON_B"]
+    names = ["VIN", "LO_A", "HI_A", "LO_B", "HI_B", "RST_A", "RST_B", "RSTN_A", "RSTN_B", "HO_A", "HON_A", "HO_B", "HON_B"]
     for array in "AB":
         for group in ("BL", "BLN", "BH", "BHN"):
             names += [f"{group}_{array}{bit}" for bit in range(BITS)]
@@ -92,15 +92,19 @@ def array(sheet, name, y0):
         sheet.transmission_gate(f"ML{name}{bit}", x, y, width, plate, lo, f"BL_{name}{bit}", f"BLN_{name}{bit}")
         sheet.transmission_gate(f"MH{name}{bit}", x + 400, y, width, plate, hi, f"BH_{name}{bit}", f"BHN_{name}{bit}")
     sheet.transmission_gate(f"MT{name}", x, y0 + 140 * BITS, SWITCH_WIDTH, f"TERM_{name}", lo, "VDD", "VSS")
-    sheet.text(x, y0 - 120, "lv TGs, l 0.5 um to conduct mid-rail at ss_cold, 0.5 um of width a unit\n"
-               "so every bit settles with the same time constant. the termination TG is held on\n"
-               "and matches bit 0")
+    sheet.text(x, y0 - 120, "lv TGs, l 0.5 um to conduct mid-rail at ss_cold, 0.15 um of width a unit (the kit's least)\n"
+               "so every bit settles with the same time constant, about 7 ns at ss_cold under the tree's 50 ns.\n"
+               "wider TGs only put more channel charge on the taps that the active array shares.\n"
+               "the termination TG is held on and matches bit 0")
 
     # top-plate reset and handover
     x = 3100
-    sheet.mos("sg13_hv_nmos", f"MR{name}", x, y0, 0.5, 0.6, top, f"RST_{name}", lo, "VSS")
-    sheet.text(x + 100, y0 - 40, "hv reset w 0.5 um, l 0.6 um. the gate swings to VDDH, so the overdrive and the captured\n"
-               "charge change little over the 0.6 V span (under 0.02 LSB a segment). about 5 kOhm into 4 pF at ss_cold")
+    sheet.mos("sg13_hv_nmos", f"MR{name}", x, y0, 0.6, 0.6, top, f"RST_{name}", lo, "VSS")
+    sheet.mos("sg13_hv_nmos", f"MRD{name}", x + 200, y0, 0.3, 0.6, lo, f"RSTN_{name}", lo, "VSS")
+    sheet.text(x + 100, y0 - 40, "hv reset w 0.6 um, l 0.6 um. the gate swings to VDDH, so the overdrive and the captured\n"
+               "charge change little over the 0.6 V span (under 0.02 LSB a segment). about 4 kOhm into 4 pF at ss_cold.\n"
+               "the half-size dummy on LO takes back the bus-side half of its channel charge, since LO carries the tap\n"
+               "under the active array; RSTN comes from the same level shifter")
     sheet.mos("sg13_hv_nmos", f"MS{name}", x, y0 + 280, 0.6, 0.6, "VIN", f"HO_{name}", top, "VSS")
     sheet.mos("sg13_hv_nmos", f"MD{name}1", x + 200, y0 + 280, 0.3, 0.6, top, f"HON_{name}", top, "VSS")
     sheet.mos("sg13_hv_nmos", f"MD{name}2", x + 400, y0 + 280, 0.3, 0.6, "VIN", f"HON_{name}", "VIN", "VSS")
