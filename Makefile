@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists rtl clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -38,7 +38,7 @@ clean:
 .PHONY: setup test main bench
 setup:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-pytest; }
-	@for tool in xschem ngspice iverilog signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in xschem ngspice iverilog magic signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -54,3 +54,18 @@ BENCH ?= function
 CORNER ?= tt
 bench: setup all
 	signoff sim signoff/bacorda.toml $(BENCH) --corner $(CORNER)
+
+# the drawn core: Magic draws it in batch, and the script writes the GDS last, so an error leaves none
+.PHONY: layout
+layout: build/layout/cdac_pair.gds
+
+build/layout/cdac_pair.gds: layout/cdac_pair.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< > build/layout/cdac_pair.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $<; see build/layout/cdac_pair.log"; exit 1; }
+
+# the specification's LU.b and wide-metal spacing, measured on the drawn core by the project's own script
+.PHONY: rules
+rules: build/layout/cdac_pair.gds
+	$(PYTHON) -m measure.layout_rules build/layout/cdac_pair.gds cdac_pair

@@ -80,6 +80,36 @@ def start_time(times, values, band, working):
     return last
 
 
+def start_after_supply(times, supply, values, least, band, working, tail, stopped=False):
+    """Time from the supply's first reaching least until a bias reading last lies outside band (a share)
+    of its final value, or zero if it has settled by then.
+
+    The record must run on for tail after that moment, so a bias that never starts (a final reading
+    below working) reads the rest of the record, longer than the limit. A stopped case is released at
+    the record's start, so there its supply must already be up and its bias reading stopped.
+    """
+    # the source impedance may keep a settled supply up to 1 mV under its set value
+    ready = least - 1e-3
+    if supply[-1] < ready:
+        raise MeasureError(f"the supply ends at {supply[-1]:.4g} V, under its minimum {least:.4g} V")
+    start = next(time for time, volt in zip(times, supply) if volt >= ready)
+    if times[-1] - start < tail:
+        raise MeasureError(f"the record ends {(times[-1] - start) * 1e6:.3g} us after the supply is up, "
+                           f"under {tail * 1e6:.3g} us")
+    if stopped and start > times[0]:
+        raise MeasureError("the supply is not up when the stopped bias is released")
+    if stopped and abs(values[0]) >= working:
+        raise MeasureError(f"the bias reads {values[0]:.4g} at release, so it was not held stopped")
+    final = values[-1]
+    if abs(final) < working:
+        return times[-1] - start
+    last = start
+    for time, value in zip(times, values):
+        if time > start and abs(value - final) > band * abs(final):
+            last = time
+    return last - start
+
+
 def phase_edges(times, signals, start, stop):
     """For each gate signal, the times it crosses half its swing inside the window."""
     found = []
@@ -112,3 +142,16 @@ def logic_ran(times, select, sync, first, period, count):
         found = sum(begin <= time < begin + period for time in rises)
         if found != 1:
             raise MeasureError(f"SYNC rose {found} times around period {index}, where once was expected")
+
+
+def carry_dnl(volts):
+    """DNL at the array's major carries, in the array's own step from code 0 to 63."""
+    if 0 not in volts or 63 not in volts:
+        raise MeasureError("the array's step needs array codes 0 and 63")
+    step = (volts[63] - volts[0]) / 63
+    if step <= 0:
+        return {code: float("inf") for code in (16, 32, 48)}
+    missing = [code for code in (15, 16, 31, 32, 47, 48) if code not in volts]
+    if missing:
+        raise MeasureError(f"array codes {missing} were not read")
+    return {code: (volts[code] - volts[code - 1]) / step - 1 for code in (16, 32, 48)}

@@ -31,7 +31,8 @@ WIDE_SPACING = {
     "TopMetal2": [(5.0, 50.0, 5.0)],
 }
 
-# a circle of this many points is at most 1.5 nm short of the true one at 20 um
+# a circle of this many points falls at most 1.5 nm short of a true one at 20 um, so a distance reads
+# at most that much high
 CIRCLE_POINTS = 256
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -82,20 +83,21 @@ def lu_b(layout, top):
     if ties.is_empty():
         return nplus.count(), 0, math.inf
 
-    # a circle swept round a box is fast, round any other polygon it is slow
-    pieces = list(ties.decompose_convex_to_region().each())
+    # sweeping the circle along the tie edges is enough, as no N+ lies inside a tie, and far faster
+    # than Region.minkowski_sum, which takes seconds for each radius
+    edges = list(ties.edges().each())
 
     def covered(radius):
         circle = db.Polygon.ellipse(db.Box(-radius, -radius, radius, radius), CIRCLE_POINTS)
         reach = db.Region()
-        for piece in pieces:
-            reach.insert(circle.minkowski_sum(piece.bbox(), False) if piece.is_box()
-                         else piece.minkowski_sum(circle, False))
+        for edge in edges:
+            reach.insert(circle.minkowski_sum(edge, False))
         return (nplus - reach).is_empty()
 
-    # binary search on the radius that first covers every N+ point
-    box = top.bbox()
-    low, high = 0, 2 * math.ceil(math.hypot(box.width(), box.height()))
+    # doubling, then halving, as large circles make the boolean slow
+    low, high = 0, round(1 / layout.dbu)
+    while not covered(high):
+        low, high = high, 2 * high
     while high - low > 1:
         middle = (low + high) // 2
         if covered(middle):
@@ -117,9 +119,11 @@ def wide_spacing(layout, top, name):
         if wide_lines is None:
             wide_lines = wide.count()
         least = round(space / dbu)
-        # neighbours out to twice the space are measured, so a margin shows before it goes negative
+        # neighbours out to twice the space are measured, so a margin shows before it goes negative.
+        # Shielding is off because the edge of a wide neighbour hides it from the wide line, which
+        # lets the kit's own deck pass two 0.5 um Metal2 lines 0.23 um apart.
         pairs = metal.separation_check(wide, 2 * least, metrics=db.Region.Projection,
-                                       min_projection=round(run / dbu) + 1)
+                                       min_projection=round(run / dbu) + 1, shielded=False)
         for pair in pairs.each():
             margins.append(pair.distance() - least)
             if pair.distance() < least:
@@ -132,9 +136,9 @@ def measure(path, top_name=None):
     dbu = layout.dbu
     figures, failures = {}, []
     areas, ties, distance = lu_b(layout, top)
-    figures["lu_b_n_areas"] = areas
+    figures["lu_b_nplus_areas"] = areas
     figures["lu_b_substrate_ties"] = ties
-    figures["lu_b_worst_distance_um"] = distance * dbu if ties else math.inf
+    figures["lu_b_worst_distance_um"] = distance * dbu
     if figures["lu_b_worst_distance_um"] > LU_B_DISTANCE:
         failures.append(f"LU.b: an N+ area lies {figures['lu_b_worst_distance_um']:.3f} um from a substrate tie, "
                         f"above the specification's {LU_B_DISTANCE:g} um")

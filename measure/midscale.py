@@ -1,4 +1,4 @@
-"""Whole-circuit runs at mid-scale for the trim search and the production trim.
+"""Runs of the output path at mid-scale for the trim search and the production trim.
 
 Each run is one ngspice deck built on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every run of a
 sample shares its corner, seed and mismatch draw.
@@ -10,14 +10,12 @@ from pathlib import Path
 
 from .waves import LSB, MeasureError, log_values
 
-ROOT = Path(__file__).resolve().parent.parent
 MIDSCALE = 512
 IDEAL_MIDSCALE = 0.25 + MIDSCALE * LSB
 CLOCK_PERIOD = 62.5e-9
 PERIOD = 16 * CLOCK_PERIOD
-FIRST_PERIOD = CLOCK_PERIOD / 2 + 8 * CLOCK_PERIOD
 TRIM_STEP = 0.5e-3
-START = 2.0e-6
+START = 1.5e-6
 NOMINAL = (1.2, 3.3)
 SUPPLY_STEPS = [(1.08, 3.0), (1.32, 3.6), (1.08, 3.6), (1.32, 3.0)]
 
@@ -36,59 +34,14 @@ def environment():
     return needed
 
 
-def top_level(folder):
-    """bacorda.spice with the logic's compiled model linked into the run folder, since ngspice lowers the case of sim_args."""
-    compiled = ROOT / "build" / "rtl" / "conv_ctrl.vvp"
-    if not compiled.is_file():
-        raise MeasureError(f"{compiled}: no such file (run make rtl)")
-    link = Path(folder) / "conv_ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(compiled)
-    text = (ROOT / "bacorda.spice").read_text()
-    return re.sub(r'sim_args=\["\$ROOT/build/rtl/conv_ctrl\.vvp"\]', 'sim_args=["./conv_ctrl.vvp"]', text)
-
-
 def rails(vdd_points, vddh_points):
-    """Both supplies as piecewise-linear sources and both references, through their source impedance."""
+    """Both supplies as piecewise-linear sources with the chip's decoupling, and both references,
+    through their source impedance."""
     return ["vvdd vdd_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vdd_points) + ")", "rvdd vdd_s vdd 0.5",
+            "cvdd vdd 0 100p",
             "vvddh vddh_s 0 pwl(" + " ".join(f"{t:.9g} {v}" for t, v in vddh_points) + ")", "rvddh vddh_s vddh 0.5",
+            "cvddh vddh 0 100p",
             "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10", "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10"]
-
-
-def deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
-    """A mid-scale deck: nominal supplies until the code has settled, then each supply pair for step_periods."""
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    samples, times = [], []
-    end = FIRST_PERIOD + settle_periods * PERIOD
-    vdd_points, vddh_points = [(0, supplies[0][0])], [(0, supplies[0][1])]
-    samples.append(end - 5e-9)
-    for vdd, vddh in supplies[1:]:
-        vdd_points += [(end, vdd_points[-1][1]), (end + 20e-9, vdd)]
-        vddh_points += [(end, vddh_points[-1][1]), (end + 20e-9, vddh)]
-        end += step_periods * PERIOD
-        samples.append(end - 5e-9)
-    bits = trim_bits(trim)
-    lines = [
-        f"* bacorda mid-scale run {name}",
-        f'.include "{env["SIGNOFF_HEADER"]}"',
-        f".temp {temperature}",
-        f".param vdd={supplies[0][0]}",
-        f'.include "{env["SIGNOFF_NETLIST"]}"',
-        top_level(folder),
-        *rails(vdd_points, vddh_points),
-        f"vclk clk_s 0 pulse(0 {supplies[0][0]} {CLOCK_PERIOD / 2 - 1e-9:.9g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.9g} {CLOCK_PERIOD:.9g})",
-        "rclk clk_s clk 50",
-        f"vrst rst_s 0 pwl(0 0 500n 0 501n {supplies[0][0]})",
-        "rrst rst_s rst_n 1k",
-        *(f"vcode{bit} code{bit} 0 {supplies[0][0] if MIDSCALE >> bit & 1 else 0}" for bit in range(10)),
-        *(f"vtrim{bit} trim{bit} 0 {supplies[0][0] if bits >> bit & 1 else 0}" for bit in range(5)),
-        "xdut vdd vddh 0 vrefh vrefl clk rst_n " + " ".join(f"code{bit}" for bit in range(10))
-        + " " + " ".join(f"trim{bit}" for bit in range(5)) + " sync vout bacorda",
-        "cload vout 0 2p",
-        "csync sync 0 20f",
-    ]
-    return finish(folder, name, lines, samples, end, "10n")
 
 
 def run_ngspice(path):
@@ -120,11 +73,6 @@ def finish(folder, name, lines, samples, end, max_step):
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, len(samples)
-
-
-def offsets(name, temperature, trim, supplies):
-    path, count = deck(name, temperature, trim, supplies)
-    return [(volt - IDEAL_MIDSCALE) / LSB for volt in simulate(path, count)]
 
 
 def pick_trim(offset_lsb):
@@ -257,11 +205,11 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         *(f"xlst{bit} trim{bit} tr{bit} trn{bit} vdd vddh 0 level_shifter" for bit in range(5)),
         "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
         "cload vout 0 2p",
-        # a 2 ns step limit (below) and a tighter reltol carry the shifter and handover latches through their
-        # flips; looser settings stopped some mismatch samples on a time step too small
+        # a tighter reltol carries the shifter and handover latches through their flips and the supply
+        # steps; at 1e-3 some runs stopped on a time step too small
         ".option reltol=1e-4",
     ]
-    return finish(folder, name, lines, samples, end, "2n")
+    return finish(folder, name, lines, samples, end, "10n")
 
 
 def path_offsets(name, temperature, trim, supplies):

@@ -135,6 +135,18 @@ def settle(folder):
         start += periods
     print(f"settle_us = {worst * 1e6:.6g}")
 
+    # the active output's shift while the idle array takes the next, distant code, against the
+    # same array two periods before
+    leans, start = [], 0
+    for (code, periods), (following, _) in zip(schedule, schedule[1:]):
+        last = start + periods
+        shift = (at(times, vout, period_end(first, period, before, last))
+                 - at(times, vout, period_end(first, period, before, last - 2))) / LSB
+        print(f"lean_{code:04d}_to_{following:04d}_lsb = {shift:.6g}")
+        leans.append(shift)
+        start += periods
+    print(f"lean_lsb = {dac.worst(leans):.6g}")
+
 
 def tap_names(bench):
     """The taps that a bench records, in the order of its taps.txt, or none."""
@@ -204,16 +216,53 @@ def hold(folder, bench="hold"):
     print(f"handover_charge_fc = {dac.worst(both) * ARRAY_CAPACITANCE * 1e15:.6g}")
 
 
+def carry(folder):
+    """cdac_pair alone: each array's DNL at its major carries, read on VIN after the handover."""
+    path = ROOT / "benches" / "carry.json"
+    first, period, before, schedule = read_schedule(path)
+    reads = read_reads(path, schedule)
+    times, (vin, select) = read_wrdata(Path(folder) / "wave.txt", 2)
+    found, start = {"a": {}, "b": {}}, 0
+    for (code, periods), entry in zip(schedule, reads):
+        for number in entry:
+            index = start + number
+            found[array_of(times, select, first, period, index)][code] = at(times, vin, period_end(first, period, before, index))
+        start += periods
+    if set(found["a"]) != set(found["b"]):
+        raise MeasureError("some codes were not read on both arrays")
+    figures = {name: dac.carry_dnl(volts) for name, volts in found.items()}
+    print(f"dnl_abs_lsb = {dac.worst([v for one in figures.values() for v in one.values()]):.6g}")
+    for name, one in figures.items():
+        for code, value in one.items():
+            print(f"carry_{code:02d}_{name}_lsb = {value:.6g}")
+
+
+def supply(folder):
+    """The supply bench prints its currents itself; this only refuses a record whose logic stopped."""
+    first, period, _, schedule, times, _, _, _ = samples("supply", folder)
+    print(f"logic_periods = {int((times[-1] - first) / period)}")
+
+
 def startup(folder):
-    """The bias reading is the drop across the beta multiplier's resistor, about 0.27 V when running."""
-    times, (drop,) = read_wrdata(Path(folder) / "bias.txt", 1)
-    print(f"start_us = {dac.start_time(times, drop, 0.05, 0.02) * 1e6:.6g}")
-    print(f"bias_drop_v = {drop[-1]:.6g}")
+    """Each case records VDDH at the pins and the drop across the beta multiplier's resistor, about 0.27 V
+    when running: the whole circuit on a 1 us ramp, the bias block on a 1 ms ramp and released from a
+    stopped state on a steady supply."""
+    least_vddh = 3.0  # V, the specification's minimum
+    figures, drops = {}, {}
+    for case in ("ramp_1us", "ramp_1ms", "stopped"):
+        times, (vddh, drop) = read_wrdata(Path(folder) / f"bias_{case}.txt", 2)
+        figures[case] = dac.start_after_supply(times, vddh, drop, least_vddh, 0.05, 0.02, 8e-6, case == "stopped")
+        drops[case] = drop[-1]
+    print(f"start_us = {max(figures.values()) * 1e6:.6g}")
+    for case, seconds in figures.items():
+        print(f"start_{case}_us = {seconds * 1e6:.6g}")
+    print(f"bias_drop_v = {drops['ramp_1us']:.6g}")
 
 
 def main(argv):
     benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold,
-               "crossed": lambda folder: hold(folder, "crossed"), "startup": startup}
+               "crossed": lambda folder: hold(folder, "crossed"), "startup": startup, "supply": supply,
+               "carry": carry}
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(f"usage: python3 -m measure.post {{{','.join(benches)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2

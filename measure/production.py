@@ -2,14 +2,15 @@
 
 The part is trimmed at 27 C and nominal supplies from its measured mid-scale output, then passes
 when its trimmed offset, its handover step and its boundary DNL are all inside their limits. The
-boundary DNL comes from block runs of the string and of each array, combined by the settled-output
-equation, since a whole-circuit record of every boundary is too long for each part.
+mid-scale readings come from runs of the output path, which holds every block that moves at a held
+mid-scale code. The boundary DNL comes from block runs of the string and of each array, combined by
+the settled-output equation, since a whole-circuit record of every boundary is too long for each part.
 """
 import os
 import sys
 from pathlib import Path
 
-from .midscale import IDEAL_MIDSCALE, NOMINAL, PERIOD, deck, environment, offsets, pick_trim, run_ngspice, simulate
+from .midscale import NOMINAL, PERIOD, environment, path_offsets, pick_trim, run_ngspice
 from .waves import LSB, MeasureError
 
 OFFSET_LIMIT = 0.75
@@ -86,7 +87,7 @@ def array_deck(folder, header, netlist, taps):
               + " ".join(f"{kind}_{array}{i}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for i in range(6))
               + " vdd 0 cdac_pair",
               ".option reltol=1e-4",
-              f".tran 2n {stop:.9g}"]
+              f".tran 10n {stop:.9g}"]
     for index in range(len(plan)):
         at = (index + 1) * PERIOD - 2e-9
         for array in "ab":
@@ -138,12 +139,12 @@ def main():
     try:
         env = environment()
         folder, header, netlist = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        (before,) = offsets("before", 27, 0, [NOMINAL])
-        steps, out_of_range = pick_trim(before)
-        path, count = deck("after", 27, steps, [NOMINAL] * 3)
-        after = simulate(path, count)
-        trimmed = max(abs(volt - IDEAL_MIDSCALE) / LSB for volt in after)
-        handover = max(abs(b - a) / LSB for a, b in zip(after, after[1:]))
+        untrimmed = path_offsets("before", 27, 0, [NOMINAL])
+        steps, out_of_range = pick_trim(sum(untrimmed) / len(untrimmed))
+        # one reading on each array after the trim; at a held code the step back is the same in size
+        after = path_offsets("after", 27, steps, [NOMINAL])
+        trimmed = max(abs(value) for value in after)
+        handover = abs(after[1] - after[0])
         taps = string_taps(folder, header, netlist)
         tops = array_deck(folder, header, netlist, taps)
         dnl = max(array_dnl(taps, {key[1:]: value for key, value in tops.items() if key[0] == array}) for array in "ab")

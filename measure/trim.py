@@ -14,7 +14,7 @@ def main():
         untrimmed = path_offsets("before", 27, 0, [NOMINAL])
         before = sum(untrimmed) / len(untrimmed)
         steps, out_of_range = pick_trim(before)
-        after = path_offsets("after", 27, steps, [NOMINAL])
+        after = path_offsets("after", 27, steps, [NOMINAL, *SUPPLY_STEPS])
         cold = path_offsets("cold", -40, steps, SUPPLY_STEPS)
         hot = path_offsets("hot", 85, steps, SUPPLY_STEPS)
         step = trim_steps()
@@ -24,7 +24,8 @@ def main():
     worst = max(abs(value) for value in [*after, *cold, *hot])
     print(f"offset_untrimmed_lsb = {before:.6g}")
     print(f"offset_trimmed_lsb = {worst:.6g}")
-    print(f"offset_trimmed_27c_lsb = {max(map(abs, after)):.6g}")
+    print(f"offset_trimmed_27c_lsb = {max(map(abs, after[:2])):.6g}")
+    print(f"offset_trimmed_27c_supplies_lsb = {max(map(abs, after)):.6g}")
     print(f"trim_steps = {steps}")
     print(f"trim_out_of_range = {int(out_of_range)}")
     for temperature, name in ((-40, "m40"), (27, "27"), (85, "85")):

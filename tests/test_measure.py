@@ -508,3 +508,52 @@ def test_hold_post_refuses_a_frozen_record(tmp_path):
         kept.append(" ".join(words))
     (tmp_path / "wave.txt").write_text("\n".join(kept) + "\n")
     assert post.main(["post", "hold", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("up, down", [(0.4, -0.2), (0.1, -0.3)])
+def test_settle_post_lean_towards_the_next_code(tmp_path, capsys, up, down):
+    def value(code, previous, index, into):
+        return ideal(code) + {4: up, 9: down}.get(index, 0.0) * LSB
+
+    synthetic_record(tmp_path, "settle", value)
+    post.settle(tmp_path)
+    found = printed(capsys)
+    assert found["lean_0000_to_1023_lsb"] == pytest.approx(up, abs=0.01)
+    assert found["lean_1023_to_0000_lsb"] == pytest.approx(down, abs=0.01)
+    assert found["lean_lsb"] == pytest.approx(max(abs(up), abs(down)), abs=0.01)
+
+
+# cdac_pair alone
+
+def synthetic_carry(tmp_path, errors):
+    """VIN of the carry schedule; errors maps (array, code) to LSB of the array's own step."""
+    first, period, before, schedule = read_schedule(post.ROOT / "benches" / "carry.json")
+    owner = [code for code, periods in schedule for _ in range(periods)]
+    total = len(owner) + 2
+    times = [i * 5e-9 for i in range(int((first + total * period) / 5e-9) + 1)]
+    step = 0.0375 / 64
+    vin, select = [], []
+    for t in times:
+        index = int((t - first) // period) if t >= first else -1
+        code = owner[min(max(index - 1, 0), len(owner) - 1)]
+        array = "b" if index % 2 == 0 else "a"
+        vin.append(0.5125 + code * step + errors.get((array, code), 0.0) * step)
+        select.append(3.3 if array == "b" else 0.0)
+    write_wave(tmp_path / "wave.txt", times, vin, select)
+
+
+@pytest.mark.parametrize("a_error, b_error", [(0.3, -0.1), (0.1, -0.4)])
+def test_carry_post_known_carry_on_each_array(tmp_path, capsys, a_error, b_error):
+    synthetic_carry(tmp_path, {("a", 32): a_error, ("b", 48): b_error, ("b", 49): b_error})
+    post.carry(tmp_path)
+    found = printed(capsys)
+    assert found["carry_32_a_lsb"] == pytest.approx(a_error, abs=0.01)
+    assert found["carry_48_b_lsb"] == pytest.approx(b_error, abs=0.01)
+    assert found["carry_16_a_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["dnl_abs_lsb"] == pytest.approx(max(abs(a_error), abs(b_error)), abs=0.01)
+
+
+def test_carry_post_fails_on_a_missing_or_garbled_record(tmp_path):
+    assert post.main(["post", "carry", str(tmp_path)]) == 1
+    (tmp_path / "wave.txt").write_text("0 0.5 0 0\n1e-9 nonsense 0 0\n")
+    assert post.main(["post", "carry", str(tmp_path)]) == 1
