@@ -69,3 +69,15 @@ build/layout/cdac_pair.gds: layout/cdac_pair.tcl
 .PHONY: rules
 rules: build/layout/cdac_pair.gds
 	$(PYTHON) -m measure.layout_rules build/layout/cdac_pair.gds cdac_pair
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+# the datasheet's plots, from the run folders of the last `signoff run signoff/bacorda.toml`
+RUNS = build/signoff/bacorda/spec
+.PHONY: figures
+figures:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
+	$(PYTHON) tools/plot_figures.py $(RUNS)/function/tt tt $(RUNS)/settle/ss_cold ss_cold $(RUNS)/hold/tt tt

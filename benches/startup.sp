@@ -1,16 +1,32 @@
-* bacorda startup bench: both supplies ramp from zero in 1 us through their source impedance
+* bacorda startup bench: the whole circuit on a 1 us ramp of both supplies, then the bias with its load on a 1 ms ramp and from a stopped state on a steady supply
 .include ../bacorda.spice
 .param vdd=1.2 vddh=3.3
+* 0 the whole circuit on a 1 us ramp, 1 the bias block on a 1 ms ramp, 2 the bias block stopped on a steady supply
+.param startcase=0
 
+.if (startcase == 0)
 vvdd vdd_s 0 pwl(0 0 1u {vdd})
-rvdd vdd_s vdd 0.5
 vvddh vddh_s 0 pwl(0 0 1u {vddh})
+.elseif (startcase == 1)
+vvdd vdd_s 0 pwl(0 0 1m {vdd})
+vvddh vddh_s 0 pwl(0 0 1m {vddh})
+.else
+vvdd vdd_s 0 {vdd}
+vvddh vddh_s 0 {vddh}
+* the four bias lines held at their zero-current levels for the operating point, released when the transient starts
+.ic v(vbp)={vddh} v(vbn)=0 v(vcp)={vddh} v(vcn)=0
+.endif
+* each rail has 100 pF of the chip's decoupling at the macro, as in the other benches
+rvdd vdd_s vdd 0.5
+cvdd vdd 0 100p
 rvddh vddh_s vddh 0.5
+cvddh vddh 0 100p
 vrefh vrefh_s 0 0.85
 rrefh vrefh_s vrefh 10
 vrefl vrefl_s 0 0.25
 rrefl vrefl_s vrefl 10
 
+.if (startcase == 0)
 * clock starts once the core rail is up; reset releases at 1.5 us
 vclk clk_s 0 pulse(0 {vdd} 1.03025u 2n 2n 29.25n 62.5n)
 rclk clk_s clk 50
@@ -24,18 +40,62 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
-
+* KLU solves the whole circuit faster; the block runs below go back to the default solver
+.option klu
 xdut vdd vddh 0 vrefh vrefl clk rst_n code0 code0 code0 code0 code0 code0 code0 code0 code0 code9
 + trim0 trim1 trim2 trim3 trim4 sync vout bacorda
 cload vout 0 2p
 csync sync 0 20f
+.else
+* the bias and all it feeds: the buffer in unity feedback, the trim units and their shifters at code 0;
+* 1 ms of the whole circuit would cost about 6000 CPU s
+vin vin_s 0 0.55
+rin vin_s vin 1k
+cin vin 0 4p
+xbias vbp vbn vcp vcn vddh 0 bias_betamult
+xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer
+xlst0 0 tr0 trn0 vdd vddh 0 level_shifter
+xlst1 0 tr1 trn1 vdd vddh 0 level_shifter
+xlst2 0 tr2 trn2 vdd vddh 0 level_shifter
+xlst3 0 tr3 trn3 vdd vddh 0 level_shifter
+xlst4 0 tr4 trn4 vdd vddh 0 level_shifter
+xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac
+cload vout 0 2p
+.endif
 
 .control
 set num_threads=1
-save v(vddh) v(xdut.xbias.nbias) v(vout)
+* whole circuit, 1 us ramp
+save v(vddh) v(xdut.xbias.nbias)
 tran 10n 10u uic
 let drop = v(vddh) - v(xdut.xbias.nbias)
-linearize drop
-wrdata bias.txt drop
+let supply = v(vddh)
+linearize supply drop
+wrdata bias_ramp_1us.txt supply drop
+
+* bias block, 1 ms ramp
+* the block runs keep the sparse solver: with KLU the time step collapses on the decoupled VDD at ss_cold
+alterparam startcase=1
+reset
+option sparse
+save v(vddh) v(xbias.nbias)
+tran 1u 1.01m uic
+let drop = v(vddh) - v(xbias.nbias)
+let supply = v(vddh)
+linearize supply drop
+wrdata bias_ramp_1ms.txt supply drop
+
+* bias block, stopped and released
+* KLU and the default 100 Newton iterations miss the held operating point at some corners
+alterparam startcase=2
+reset
+option sparse
+option itl1=1000
+save v(vddh) v(xbias.nbias)
+tran 10n 10u
+let drop = v(vddh) - v(xbias.nbias)
+let supply = v(vddh)
+linearize supply drop
+wrdata bias_stopped.txt supply drop
 .endc
 .end

@@ -140,38 +140,75 @@ Handover glitch at VOUT
   switch, which release their charge one inverter before the switch conducts. Removing it at the
   source is open work on the handover driver.
 
+Rails without decoupling
+  With ngspice's trtol lifted to 7 for the co-simulation's devices, whole-circuit runs stopped on
+  a time step too small a few ns after a handover, with the trouble on VDD or VDDH, both fed
+  through 0.5 Ohm and nothing else. Each rail in the benches now carries 100 pF of the chip's
+  decoupling at the macro. That cured the run in which it first showed, but two of nine runs of
+  the next full pass (dnl at ss_cold after 9.5 us, hold at tt after 77.5 us) still stopped a few
+  ns after a handover, so the forced trtol of 1 was kept; the decoupling stays, since a hard
+  macro never sees a bare source.
+
 Supply bench ran twice
   The supply deck held both a .tran card and a control block with run, so ngspice ran the
   transient twice and the second run reopened the logic's simulation, which cannot be reused.
   The deck now has no control block.
 
 Mid-scale runs of the output path
-  The trim search runs the output path alone (string, arrays, shifters, handover driver, bias,
-  buffer and trim) at code 512, where the trees and bottom plates stand still. Three faults were
-  met there. A sequence that started at 0.3 us ran while the bias was still settling, and the
-  buffer's input capacitance changing with it drooped the output by 1 LSB within a period; the
-  sequence now starts at 2 us, past the bias start-up at every corner, and both arrays are held
-  in reset until s7 of the period before. The first period after that still read 0.4 mV low on
-  its array at tt, so the first supply pair is read in the second and third periods, which agree
-  with the whole circuit at code 512 within 0.07 mV. Supply steps placed on the handover edges, and shifter inputs
-  driven straight from a slow source, stopped some mismatch samples on a time step too small; the
-  supply steps now ramp in the middle of a period, the shifters take their inputs from kit
-  buffers as in the whole circuit, and these runs use a 2 ns step limit with reltol 1e-4.
+  The trim search and the production trim run the output path alone (string, arrays, shifters,
+  handover driver, bias, buffer and trim) at code 512, where the trees and bottom plates stand
+  still. A sequence that started at 0.3 us ran while the bias was still settling, and the
+  buffer's input capacitance changing with it drooped the output by 1 LSB within a period. Both
+  arrays are now held in reset until s7 of the period before the sequence starts at 1.2 us. The
+  array that drives the first period was released while the bias was still starting (with a
+  start at 0.8 us it read 40 mV low at -40 C), and the second period keeps 1% of that through the buffer-node
+  memory, so the first supply pair is read in the third period (and the fourth, where both
+  arrays are wanted). At -40 C and 85 C these readings agree with a start at 4 us within
+  0.03 mV (0.05 LSB). Supply steps placed on
+  the handover edges, and shifter inputs driven straight from a slow source, stopped some
+  mismatch samples on a time step too small; the supply steps now ramp in the middle of a period,
+  the shifters take their inputs from kit buffers as in the whole circuit, and each rail carries
+  the chip's decoupling (see rails without decoupling), which let these runs go from reltol 1e-4
+  with a 2 ns step limit to the whole circuit's reltol 1e-3 with 10 ns. On a cold run at -40 C
+  the readings moved by at most 0.03 mV (0.05 LSB) and the run took 37% less time.
+
+  Two shorter starts failed. An operating point in place of the zero start did not converge at
+  -40 C (a singular matrix inside the string's resistors), and initial conditions on the bias
+  and buffer nodes from an operating point of those blocks alone were lost at once, because the
+  supplies and every other node of the zero start pull the bias away and it then settles at its
+  own rate. Setting the buffer node to mid-scale at the start did not help either, since the
+  error of the first period comes from its array's charge and not from the node.
 
 Kick of the idle array through the shared taps
-  The hold bench at tt still misses its row at mid-scale: 1.24 LSB at code 511, 0.99 LSB at 544
-  and 0.82 LSB at 512, against 0.27 to 0.43 LSB at codes 0, 43, 981 and 1023. The excursions come
-  about 40 ns into the idle array's reset (s2) and into its connect (s8 and s9), about 1 LSB each.
-  When the idle array resets, its top plate and bottom plates move by up to a segment and draw
-  their charge through its tree from taps that the active array also uses. The tree's on
-  resistance (about 8 kOhm at tt and 17 kOhm at ss_cold at the worst tap) with the 4 pF array
-  sets a time constant of 30 to 70 ns, so the tap moves by the tree current times the string's
-  Thevenin resistance (about 1 kOhm at mid-string) for long enough that the buffer follows.
-  The fix of finding R3 made the string's own time constant short but did not count the tree.
-  Tap decoupling does not help, because over 70 ns a few pF on a tap is a higher impedance than
-  the string. The row stays open until the architecture is changed (for example a lower-impedance
-  string at mid-scale, a slower and staged reset of the idle array, or a reset path that does not
-  load the shared taps), which needs its own review.
+  The first cut missed the hold row at every corner on the schematic (1.22, 0.69 and 1.87 LSB
+  at tt, ss_cold and ff_hot), worst at codes 511 to 544: the idle array's switch edges put
+  charge through its tree into taps that the active array shares, and the active array follows
+  them. Three attempts were made, each on the extracted arrays.
+
+  1. Bottom-plate TGs cut from 0.5 to 0.15 um a unit, conv_ctrl changed so that at s1 only the
+     bits on hi leave it (at array code 0 no bottom-plate switch moves), and a half-size hv dummy
+     on the lo side of each reset switch, driven from its shifter's complement output. The hold
+     bench at tt gave 0.60 LSB at code 511 and 0.36 to 0.40 LSB at the other codes. The s2 and
+     s7 excursions at code 512 fell to 0.07 LSB each. The rest was a step of about 0.37 LSB at
+     every handover, and at code 511 the s2 edge (0.59 LSB).
+  2. The handover driver gave each dummy pair its gate one inverter before its switch, so the
+     incoming switch's dummies released their charge onto the floating buffer node, which has
+     only a few fF while both switches are open (the 20 kOhm resistor hides the input pair). The
+     dummies now take their gate from an inverter on their own switch gate. The handover step at
+     the buffer input fell from 0.21 to under 0.02 LSB at tt, and the arrays now differ by under
+     0.02 LSB. At ff_hot the hold bench gave 0.82 LSB at code 511 and 0.54 LSB at 544, with the
+     other codes at 0.21 to 0.31 LSB.
+  3. At code 511 the s2 edge moves the idle array's own parasitics (about 130 fF of bottom
+     plates and 45 fF of top plate to ground) by a segment, 6.6 fC, from the lo tap within a few
+     ns. The excursion that the active array sees has an area of the string's Thevenin
+     resistance times that charge, whatever the edge rate, and the buffer answers to the area
+     over its 30 ns time constant, so neither slower edges nor a few pF on a tap help. The string
+     was halved to 2 kOhm (about 300 uA from the reference). The hold bench at ff_hot gave
+     0.42 LSB at code 511, 0.28 LSB at 544 and 0.21 to 0.22 LSB at the other codes, where what
+     is left comes at the handover (a dip of about 80 mV for under 0.1 ns at the buffer node).
+
+  Code 511 keeps less than the 20% margin at ff_hot: the charge of the idle array's parasitics
+  at s2 and the handover residual set it.
 
 Trim step the same at every temperature
   The first trim-step run changed the temperature with an option inside one control block after

@@ -143,3 +143,111 @@ Both held for the plan and are fixed.
      - Every clocked bench presents each code from half a period before that edge to half a
        period after it. The logic bench, which must present each code only around that edge, is
        not built yet and is listed in signoff/pending.
+
+Second review: the first cut and the change for the hold row
+------------------------------------------------------------
+
+The first cut met every row on the schematic but hold. The plan was changed for the idle
+array's kick and reviewed again against the landed cells, with operating points, start-up and
+loop gain run at the corners and at the crossings of the supply and temperature ranges. The
+figures below name their run; *extracted* means the benches ran on the netlist extracted from
+the drawn cdac_pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The kick is switch charge, not array charge. At code 512 the idle array's bottom-plate TGs
+       opening at s1 and closing at s2 moved T8 by about 5 LSB, VIN by 3.5 LSB and VOUT by 0.8 LSB.
+     - high
+     - TGs cut to 0.15 um a unit. conv_ctrl moves only the bits whose switch must change: at s1
+       only the bits on hi leave it, so at array code 0 no bottom-plate switch moves at all.
+     - hold bench, which prints the tap and VIN excursions beside VOUT for each code (extracted).
+       HOLD_R14
+   * - R15
+     - At array code 0 only the hv reset switch moves, at s2 and s7, and its charge had no dummy.
+     - high
+     - A half-size hv dummy on the lo_x side of each reset switch, driven from the complement
+       output of the same shifter.
+     - hold bench at code 512, which prints the s2 and s7 excursions apart (extracted). HOLD_R15
+   * - R16
+     - A bit that is 1 makes four TG transitions a period, all on the taps under the active array.
+     - high
+     - Not fixed by a dummy. The s1 and s8 edges (TG opening) are small; the s2 edge carries the
+       charge of the idle array's own parasitics (about 175 fF moving by a segment, 6.6 fC),
+       which flows from the lo tap and reaches the active array through the string. The string
+       was halved to 2 kOhm (about 300 uA from the reference), which halves the taps' Thevenin
+       resistance and with it every kick.
+     - hold bench at code 511 (extracted). HOLD_R16 The row stays in signoff/pending where it is
+       missed, with its attempts in doc/design_notes.rst.
+   * - R17
+     - The connect charge flows from the hi tap into the lo tap, and near the string ends one of
+       them is stiff.
+     - medium
+     - Code 526 added to the hold bench beside 43 and 981; the connect time constant is that of
+       the tree and the 0.15 um TGs.
+     - hold bench at codes 43, 526 and 981 (extracted). HOLD_R17
+   * - R18
+     - The two arrays differed by up to 0.22 LSB at one code, and the handover step was 0.27 LSB at
+       ff_hot.
+     - medium
+     - The source was the handover driver: each dummy pair switched one inverter before its own
+       switch, so the incoming switch's dummies released their charge onto the floating buffer
+       node. The dummies now take their gate from an inverter on their own switch gate, one stage
+       after it, so a closing switch meets its dummies' charge with its array already on VIN.
+     - hold bench, which prints the handover step for each direction (extracted). HOLD_R18
+   * - R19
+     - The buffer's output NMOS (6/1 um) left saturation at VOUT 0.25 V (Vdsat 0.31 V at tt,
+       0.40 V at ff_hot), cutting the loop gain at ff_hot from 95 to 77 dB.
+     - medium
+     - Output NMOS 48/1 um, with the folding sinks (160/4 um, 2.25 kOhm), cascodes (60/1 um) and
+       the compensation resistor (4.3 kOhm) resized to keep every device in saturation. At
+       VOUT 0.25 V the output device keeps 59 mV over Vdsat at ff_hot (operating points of the
+       buffer block), and the loop gain there is 96.7 dB.
+     - stability bench at every corner (phase margin PM_TT, PM_SS and PM_FF deg in the full CI
+       run) and the function bench at code 0.
+   * - R20
+     - The bias started only on a ramp: with VDDH up, its zero-current state was stable.
+     - high
+     - A level-sensing start-up leg (0.46 uA sensing PMOS) that pulls VBP down while VBN is low
+       and is cut off by VBN once the bias runs.
+     - startup bench: a 1 us ramp of the whole circuit, a 1 ms ramp and a stopped bias on a
+       steady supply, at every corner. START_FIGURES
+   * - R21
+     - The trimmed offset drifted by about 1.5 LSB over supply and temperature at ff_hot.
+     - medium
+     - The buffer's folding stack was resized for R19 (sinks 160/4 um with 2.25 kOhm). The trim
+       bench now also reads the 27 C supply steps after the trim.
+     - trim bench, 40 seeds at every corner. TRIM_FIGURES
+   * - R22
+     - CI's CPU time could not hold: about 330 CPU minutes, and the dnl bench passed the 30-minute
+       limit of one run.
+     - high
+     - Each bench budgeted from its measured rate: the dnl pairs are read in five periods instead
+       of eight, the trim and production runs use the output path with the chip's rail
+       decoupling, reltol 1e-3 and 10 ns steps, production runs the output path instead of the
+       whole circuit, and KLU solves the transient decks. `set xtrtol=7` was measured and
+       dropped, because with it some whole-circuit runs stopped on a time step too small.
+     - CI prints its CPU time; the README gives the last figure. CPU_FIGURES
+   * - R23
+     - The active output leans towards the next code through C_XY: 0.38 LSB at code 512 read while
+       the idle array takes 1023, with 3 fF estimated.
+     - medium
+     - Grounded dummy columns and TopMetal1 shields between the two arrays: the extraction gives
+       0.005 fF from top plate to top plate and 0.09 fF from VIN to each top plate, about 0.002% of
+       C_total, and no coupling from either array's bottom plates to the other's top plate.
+     - settle bench, which prints the shift while the idle array takes a full-scale code
+       (extracted). LEAN_FIGURES
+   * - R24
+     - A co-simulation that froze mid-run passed the hold row.
+     - high
+     - Every whole-circuit bench fails unless the shifted select toggled at every period boundary
+       and SYNC pulsed exactly once in every period of the record.
+     - tests/test_measure.py: records whose select stops at 4.5 us or 9.5 us, and whose SYNC
+       stops or doubles, must fail; a frozen hold record must fail.

@@ -15,9 +15,12 @@ IDEAL_MIDSCALE = 0.25 + MIDSCALE * LSB
 CLOCK_PERIOD = 62.5e-9
 PERIOD = 16 * CLOCK_PERIOD
 TRIM_STEP = 0.5e-3
-START = 1.5e-6
+START = 1.2e-6
 NOMINAL = (1.2, 3.3)
-SUPPLY_STEPS = [(1.08, 3.0), (1.32, 3.6), (1.08, 3.6), (1.32, 3.0)]
+# both rails at their minimum, then both at their maximum: the offset falls as either rail rises, so
+# the crossed pairs lie between these two (a seed at ff_hot, 85 C: -0.4 LSB for VDDH 3.0 to 3.6 V
+# and -0.1 LSB for VDD 1.08 to 1.32 V, read after the arrays had taken their charge at each pair)
+SUPPLY_STEPS = [(1.08, 3.0), (1.32, 3.6)]
 
 
 def trim_bits(steps):
@@ -68,7 +71,9 @@ def simulate(path, count):
 
 def finish(folder, name, lines, samples, end, max_step):
     """Close a mid-scale deck with its transient and sampling measures, and write it."""
-    lines += [f".tran {max_step} {end:.9g} uic",
+    # trtol 1 as in the whole circuit, where ngspice sets it for the co-simulation; at the default 7
+    # a run at VDD 1.08 V, VDDH 3.6 V stopped on a time step too small a few ns after a handover
+    lines += [".option klu trtol=1", f".tran {max_step} {end:.9g} uic",
               *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)), ".end"]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -132,7 +137,7 @@ def trim_steps():
     return found
 
 
-def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=1):
+def path_deck(name, temperature, trim, supplies, both_arrays=True):
     """A mid-scale run of the output path alone: string, arrays with their reset and handover
     switches, shifters, handover driver, bias, buffer and trim. At code 512 the trees and the bottom
     plates stand still, so they are left out, while the reset, connect and handover sequence runs
@@ -140,15 +145,23 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
+    # the array that drives the first period was released while the bias was still starting, and
+    # the second period still holds its memory through the buffer's input capacitance (0.4 mV at
+    # -40 C), so the first pair is read in the third period, and in the fourth where both arrays
+    # are wanted
     start = START
-    end = start + settle_periods * PERIOD
-    samples = [end - PERIOD - 5e-9, end - 5e-9]
+    end = start + (4 if both_arrays else 3) * PERIOD
+    samples = [end - PERIOD - 5e-9, end - 5e-9] if both_arrays else [end - 5e-9]
     vdd_points, vddh_points = [(0, 0), (100e-9, supplies[0][0])], [(0, 0), (100e-9, supplies[0][1])]
-    # supply steps ramp over 100 ns in the middle of a period, away from the handover edges
+    # a supply step ramps over 100 ns just after a handover and before the idle array's reset, so
+    # that array takes its charge at the new supplies and is read at the end of the period that it
+    # drives. The array held through the step is not read: the step reaches its floating top plate
+    # through the handover switch's gate (about 1.5 LSB for 0.6 V of VDDH at ff_hot), which says
+    # nothing of the offset once the supply has moved
     for vdd, vddh in supplies[1:]:
-        vdd_points += [(end + 0.3e-6, vdd_points[-1][1]), (end + 0.4e-6, vdd)]
-        vddh_points += [(end + 0.3e-6, vddh_points[-1][1]), (end + 0.4e-6, vddh)]
-        end += step_periods * PERIOD
+        vdd_points += [(end + 20e-9, vdd_points[-1][1]), (end + 120e-9, vdd)]
+        vddh_points += [(end + 20e-9, vddh_points[-1][1]), (end + 120e-9, vddh)]
+        end += 2 * PERIOD
         samples.append(end - 5e-9)
     select, reset_a, reset_b = [(0, 0)], [(0, 1)], [(0, 1)]
 
@@ -205,14 +218,11 @@ def path_deck(name, temperature, trim, supplies, settle_periods=3, step_periods=
         *(f"xlst{bit} trim{bit} tr{bit} trn{bit} vdd vddh 0 level_shifter" for bit in range(5)),
         "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
         "cload vout 0 2p",
-        # a tighter reltol carries the shifter and handover latches through their flips and the supply
-        # steps; at 1e-3 some runs stopped on a time step too small
-        ".option reltol=1e-4",
     ]
     return finish(folder, name, lines, samples, end, "10n")
 
 
-def path_offsets(name, temperature, trim, supplies):
-    """Offsets in LSB: the two arrays at the first supply pair, then one reading a further pair."""
-    path, count = path_deck(name, temperature, trim, supplies)
+def path_offsets(name, temperature, trim, supplies, both_arrays=True):
+    """Offsets in LSB: the first supply pair (on both arrays, or on one), then one reading a further pair."""
+    path, count = path_deck(name, temperature, trim, supplies, both_arrays)
     return [(volt - IDEAL_MIDSCALE) / LSB for volt in simulate(path, count)]

@@ -217,24 +217,27 @@ def hold(folder, bench="hold"):
 
 
 def carry(folder):
-    """cdac_pair alone: each array's DNL at its major carries, read on VIN after the handover."""
+    """cdac_pair alone: each array's DNL at its major carries in each segment, read on VIN after
+    the handover. The schedule's codes are ten-bit, segment and array code."""
     path = ROOT / "benches" / "carry.json"
     first, period, before, schedule = read_schedule(path)
     reads = read_reads(path, schedule)
     times, (vin, select) = read_wrdata(Path(folder) / "wave.txt", 2)
-    found, start = {"a": {}, "b": {}}, 0
+    found, start = {}, 0
     for (code, periods), entry in zip(schedule, reads):
         for number in entry:
             index = start + number
-            found[array_of(times, select, first, period, index)][code] = at(times, vin, period_end(first, period, before, index))
+            array = array_of(times, select, first, period, index)
+            found.setdefault((array, code >> 6), {})[code & 63] = at(times, vin, period_end(first, period, before, index))
         start += periods
-    if set(found["a"]) != set(found["b"]):
+    segments = sorted({segment for _, segment in found})
+    if any(set(found.get(("a", segment), {})) != set(found.get(("b", segment), {})) for segment in segments):
         raise MeasureError("some codes were not read on both arrays")
-    figures = {name: dac.carry_dnl(volts) for name, volts in found.items()}
+    figures = {key: dac.carry_dnl(volts) for key, volts in sorted(found.items())}
     print(f"dnl_abs_lsb = {dac.worst([v for one in figures.values() for v in one.values()]):.6g}")
-    for name, one in figures.items():
+    for (array, segment), one in figures.items():
         for code, value in one.items():
-            print(f"carry_{code:02d}_{name}_lsb = {value:.6g}")
+            print(f"carry_s{segment:02d}_{code:02d}_{array}_lsb = {value:.6g}")
 
 
 def supply(folder):

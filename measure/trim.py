@@ -1,7 +1,10 @@
 """Trim search at one corner and mismatch sample: four transistor runs of the output path at mid-scale.
 
-Run by signoff as a command bench. The untrimmed offset is the mean of the two arrays; every
-reading after the trim counts towards the trimmed figure.
+Run by signoff as a command bench. The untrimmed offset is read on one array at 27 C and nominal
+supplies, since the arrays differ by under 0.1 LSB at a held code. After the trim, the 27 C run
+reads both arrays at nominal supplies and then both rails at their minimum and at their maximum,
+and the -40 C and 85 C runs read the two supply pairs. Every reading after the trim counts towards
+the trimmed figure.
 """
 import sys
 
@@ -11,12 +14,11 @@ from .waves import MeasureError
 
 def main():
     try:
-        untrimmed = path_offsets("before", 27, 0, [NOMINAL])
-        before = sum(untrimmed) / len(untrimmed)
+        (before,) = path_offsets("before", 27, 0, [NOMINAL], both_arrays=False)
         steps, out_of_range = pick_trim(before)
         after = path_offsets("after", 27, steps, [NOMINAL, *SUPPLY_STEPS])
-        cold = path_offsets("cold", -40, steps, SUPPLY_STEPS)
-        hot = path_offsets("hot", 85, steps, SUPPLY_STEPS)
+        cold = path_offsets("cold", -40, steps, SUPPLY_STEPS, both_arrays=False)
+        hot = path_offsets("hot", 85, steps, SUPPLY_STEPS, both_arrays=False)
         step = trim_steps()
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

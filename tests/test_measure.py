@@ -526,7 +526,7 @@ def test_settle_post_lean_towards_the_next_code(tmp_path, capsys, up, down):
 # cdac_pair alone
 
 def synthetic_carry(tmp_path, errors):
-    """VIN of the carry schedule; errors maps (array, code) to LSB of the array's own step."""
+    """VIN of the carry schedule; errors maps (array, ten-bit code) to LSB of the array's own step."""
     first, period, before, schedule = read_schedule(post.ROOT / "benches" / "carry.json")
     owner = [code for code, periods in schedule for _ in range(periods)]
     total = len(owner) + 2
@@ -537,19 +537,20 @@ def synthetic_carry(tmp_path, errors):
         index = int((t - first) // period) if t >= first else -1
         code = owner[min(max(index - 1, 0), len(owner) - 1)]
         array = "b" if index % 2 == 0 else "a"
-        vin.append(0.5125 + code * step + errors.get((array, code), 0.0) * step)
+        vin.append(0.25 + (code >> 6) * 0.0375 + (code & 63) * step + errors.get((array, code), 0.0) * step)
         select.append(3.3 if array == "b" else 0.0)
     write_wave(tmp_path / "wave.txt", times, vin, select)
 
 
 @pytest.mark.parametrize("a_error, b_error", [(0.3, -0.1), (0.1, -0.4)])
 def test_carry_post_known_carry_on_each_array(tmp_path, capsys, a_error, b_error):
-    synthetic_carry(tmp_path, {("a", 32): a_error, ("b", 48): b_error, ("b", 49): b_error})
+    synthetic_carry(tmp_path, {("a", 32): a_error, ("b", 64 * 15 + 48): b_error, ("b", 64 * 15 + 49): b_error})
     post.carry(tmp_path)
     found = printed(capsys)
-    assert found["carry_32_a_lsb"] == pytest.approx(a_error, abs=0.01)
-    assert found["carry_48_b_lsb"] == pytest.approx(b_error, abs=0.01)
-    assert found["carry_16_a_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["carry_s00_32_a_lsb"] == pytest.approx(a_error, abs=0.01)
+    assert found["carry_s15_48_b_lsb"] == pytest.approx(b_error, abs=0.01)
+    assert found["carry_s07_48_b_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["carry_s00_16_a_lsb"] == pytest.approx(0.0, abs=0.01)
     assert found["dnl_abs_lsb"] == pytest.approx(max(abs(a_error), abs(b_error)), abs=0.01)
 
 

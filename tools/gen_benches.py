@@ -15,7 +15,9 @@ CODE_EDGE = 1e-9
 SAMPLE_BEFORE_END = 5e-9
 
 WALKING = [0] + [1 << bit for bit in range(10)] + [1023] + [1023 ^ (1 << bit) for bit in range(10)]
-PAIRS = sorted([64 * k - 1 for k in range(1, 16)] + [64 * segment + carry for segment in (0, 7, 15) for carry in (15, 31, 47)])
+# the carries in segments 0 and 15 are read on cdac_pair alone by the carry bench, which holds the
+# string ends' tap voltages; the whole circuit keeps those of segment 7 beside the 15 boundaries
+PAIRS = sorted([64 * k - 1 for k in range(1, 16)] + [64 * 7 + carry for carry in (15, 31, 47)])
 HOLD_CODES = [0, 43, 511, 512, 526, 544, 981, 1023]
 
 
@@ -28,7 +30,7 @@ def dnl_schedule():
     third, the upper one in its first (after a step of one LSB, so its memory is 0.01 LSB) and second.
     That second reading carries the lean towards the next pair, at most 64 codes away.
     """
-    plan = [(0, 4, [2, 3])]
+    plan = [(0, 3, [2, 3])]
     for code in PAIRS:
         plan += [(code, 3, [2, 3]), (code + 1, 2, [1, 2])]
     return plan + [(1023, 3, [2, 3])]
@@ -37,14 +39,14 @@ TAPS = ["vrefl", "t1", "t7", "t8", "t9", "t15", "vrefh"]
 SUPPLY_CODES = [0, 1023, 341, 682, 43, 981, 512, 511, 255, 768, 100, 900, 0, 1023, 544, 480, 5, 1018, 700, 300]
 
 BENCHES = {
-    "function": {"title": "bacorda function bench: walking codes at 1 MS/s", "schedule": [(code, 2) for code in WALKING], "tail": 1},
+    "function": {"title": "bacorda function bench: walking codes at 1 MS/s", "schedule": [(code, 2) for code in WALKING], "tail": 0},
     "dnl": {"title": "bacorda dnl bench: segment boundaries and major carries on both arrays",
-            "schedule": dnl_schedule(), "tail": 1},
+            "schedule": dnl_schedule(), "tail": 0},
     "settle": {"title": "bacorda settle bench: full-scale steps", "schedule": [(0, 4), (1023, 5), (0, 5)], "tail": 0},
-    "hold": {"title": "bacorda hold bench: codes held for thirteen periods", "schedule": [(code, 13) for code in HOLD_CODES], "tail": 1},
+    "hold": {"title": "bacorda hold bench: codes held for thirteen periods", "schedule": [(code, 13) for code in HOLD_CODES], "tail": 0},
     "supply": {"title": "bacorda supply bench: a new code every period", "schedule": [(code, 1) for code in SUPPLY_CODES], "tail": 0},
     "crossed": {"title": "bacorda crossed-supply bench: codes held with the core rail low and VDDH high",
-                "schedule": [(1023, 6), (0, 6)], "tail": 1},
+                "schedule": [(1023, 6), (0, 6)], "tail": 0},
 }
 
 
@@ -97,6 +99,10 @@ def deck(name, spec):
         *(code_source(bit, schedule) for bit in range(10)),
         *(f"vtrim{bit} trim{bit} 0 0" for bit in range(5)),
         "",
+        "* KLU solves the whole circuit about 8% faster; the global options keep the default solver,",
+        "* which AC analysis needs",
+        ".option klu",
+        "",
         "xdut vdd vddh 0 vrefh vrefl clk rst_n " + " ".join(f"code{bit}" for bit in range(10))
         + " " + " ".join(f"trim{bit}" for bit in range(5)) + " sync vout bacorda",
         "cload vout 0 2p",
@@ -105,8 +111,9 @@ def deck(name, spec):
     ]
     if name == "supply":
         start, end = FIRST_PERIOD + 2 * CONVERSION_PERIOD, FIRST_PERIOD + (periods - 1) * CONVERSION_PERIOD
+        # the transient runs from the control block alone: a .tran card as well would run it twice,
+        # and the logic's co-simulation cannot be started a second time
         lines += [
-            ".tran 10n {:.9g} uic".format(stop),
             f".meas tran idd avg i(vvdd) from={start:.9g} to={end:.9g}",
             f".meas tran iddh avg i(vvddh) from={start:.9g} to={end:.9g}",
             f".meas tran iref avg i(vrefh) from={start:.9g} to={end:.9g}",
@@ -116,7 +123,7 @@ def deck(name, spec):
             ".meas tran reference_ua param='-iref*1e6'",
             ".save i(vvdd) i(vvddh) i(vrefh) v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
             ".control",
-            "run",
+            f"tran 10n {stop:.9g} uic",
             "wrdata wave.txt v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
             ".endc",
         ]
@@ -140,16 +147,21 @@ def deck(name, spec):
 
 
 CARRY_CODES = [0, 15, 16, 31, 32, 47, 48, 63]
-CARRY_SEGMENT = 7
+CARRY_SEGMENTS = [0, 7, 15]
 CARRY_HELD = 4
 STATE = CONVERSION_PERIOD / 16
 GATE_EDGE = 1e-9
 
 
-def carry_gates(codes):
-    """Gate levels (0 or 1) of both arrays' switches over the periods, as conv_ctrl sequences them.
+def tap(segment):
+    return 0.25 + segment * 0.0375
 
-    In each period the idle array X takes the code; Y drives VIN. Array a drives in odd periods.
+
+def carry_gates(entries):
+    """Gate levels (0 or 1) of both arrays' switches and their bus voltages over the periods, as
+    conv_ctrl and the trees sequence them for (segment, array code) entries, one a period.
+
+    In each period the idle array X takes the entry; Y drives VIN. Array a drives in odd periods.
     """
     levels = {}
 
@@ -159,8 +171,11 @@ def carry_gates(codes):
             points.extend([(time, points[-1][1]), (time + GATE_EDGE, level)])
 
     previous = {"a": 0, "b": 0}
+    first = entries[0][0]
     for array in "ab":
         set_level(f"rst_{array}", 0.0, 1)
+        set_level(f"lo_{array}", 0.0, tap(first))
+        set_level(f"hi_{array}", 0.0, tap(first + 1))
         for bit in range(6):
             set_level(f"bl_{array}{bit}", 0.0, 1)
             set_level(f"bh_{array}{bit}", 0.0, 0)
@@ -168,11 +183,13 @@ def carry_gates(codes):
     set_level("ho_b", 0.0, 0)
     set_level("rst_a", 6 * STATE, 0)
     set_level("rst_b", 7 * STATE, 0)
-    for index, code in enumerate(codes, 1):
+    for index, (segment, code) in enumerate(entries, 1):
         begin = index * CONVERSION_PERIOD
         idle, active = ("b", "a") if index % 2 else ("a", "b")
         set_level(f"ho_{idle}", begin, 0)
         set_level(f"ho_{active}", begin + GATE_EDGE, 1)
+        set_level(f"lo_{idle}", begin + STATE, tap(segment))
+        set_level(f"hi_{idle}", begin + STATE, tap(segment + 1))
         for bit in range(6):
             if previous[idle] >> bit & 1:
                 set_level(f"bh_{idle}{bit}", begin + STATE, 0)
@@ -186,16 +203,24 @@ def carry_gates(codes):
     return levels
 
 
+def carry_schedule():
+    """Ten-bit codes of the carry bench: each array code of CARRY_CODES in each segment."""
+    return [64 * segment + code for segment in CARRY_SEGMENTS for code in CARRY_CODES]
+
+
 def carry_deck():
-    codes = [code for code in CARRY_CODES for _ in range(CARRY_HELD)]
-    stop = (len(codes) + 2) * CONVERSION_PERIOD
-    levels = carry_gates(codes + codes[-1:])
-    low, high = 0.25 + CARRY_SEGMENT * 0.0375, 0.25 + (CARRY_SEGMENT + 1) * 0.0375
+    entries = [(code >> 6, code & 63) for code in carry_schedule() for _ in range(CARRY_HELD)]
+    stop = (len(entries) + 2) * CONVERSION_PERIOD
+    levels = carry_gates(entries + entries[-1:])
 
     def source(name, rail, inverted=False):
         points = " ".join(f"{time:.9g} {{{rail}*{1 - level if inverted else level}}}" for time, level in levels[name])
         node = name.replace("_", "n_") if inverted else name
         return [f"v{node} {node}_s 0 pwl({points})", f"r{node} {node}_s {node} {GATE_RESISTANCE}"]
+
+    def bus(name):
+        points = " ".join(f"{time:.9g} {level:.6g}" for time, level in levels[name])
+        return [f"v{name} {name}_s 0 pwl({points})", f"r{name} {name}_s {name} 3k"]
 
     lines = [
         "* cdac_pair carry bench: array codes 15 to 16, 31 to 32 and 47 to 48 on each array",
@@ -203,11 +228,11 @@ def carry_deck():
         ".param vdd=1.2 vddh=3.3",
         "vvdd vdd_s 0 {vdd}",
         "rvdd vdd_s vdd 0.5",
+        "cvdd vdd 0 100p",
         "",
-        f"* taps of segment {CARRY_SEGMENT} through the string and a tree, about 3 kOhm at the bus",
-        f"vlo lo_s 0 {low:.6g}",
-        f"vhi hi_s 0 {high:.6g}",
-        *(f"r{bus}{array} {bus}_s {bus}_{array} 3k" for array in "ab" for bus in ("lo", "hi")),
+        f"* taps of segments {', '.join(map(str, CARRY_SEGMENTS))} through the string and a tree, about 3 kOhm at",
+        "* each bus; each array's buses move at s1 of the period in which it takes a new segment",
+        *(line for array in "ab" for name in ("lo", "hi") for line in bus(f"{name}_{array}")),
         "",
         "* switch gates with real edges through a driver's output resistance",
     ]
@@ -226,14 +251,14 @@ def carry_deck():
         + " vdd 0 cdac_pair",
         "",
         ".control",
-        "save v(vin) v(ho_b) v(lo_a) v(lo_b)",
+        "save v(vin) v(ho_b)",
         f"tran 10n {stop:.9g} uic",
         "wrdata wave.txt v(vin) v(ho_b)",
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines), codes
+    return "\n".join(lines)
 
 
 GATE_RESISTANCE = "2k"
@@ -250,11 +275,10 @@ def main():
         if name == "hold":
             plan["taps"] = TAPS
         (root / "benches" / f"{name}.json").write_text(json.dumps(plan, indent=1) + "\n")
-    text, codes = carry_deck()
-    (root / "benches" / "carry.sp").write_text(text)
+    (root / "benches" / "carry.sp").write_text(carry_deck())
     plan = {"generator": "tools/gen_benches.py", "first_period_s": CONVERSION_PERIOD, "period_s": CONVERSION_PERIOD,
-            "sample_before_end_s": SAMPLE_BEFORE_END, "schedule": [[code, CARRY_HELD] for code in CARRY_CODES],
-            "reads": [[2, 3] for _ in CARRY_CODES]}
+            "sample_before_end_s": SAMPLE_BEFORE_END, "schedule": [[code, CARRY_HELD] for code in carry_schedule()],
+            "reads": [[2, 3] for _ in carry_schedule()]}
     (root / "benches" / "carry.json").write_text(json.dumps(plan, indent=1) + "\n")
 
 

@@ -1,7 +1,7 @@
 from xschem import SIDE_LAYOUT, Sheet
 
 NOR_NMOS_WIDTH, NOR_PMOS_WIDTH = 0.5, 6.0
-FIRST_WIDTH, SECOND_WIDTH = 3.0, 5.0
+FIRST_WIDTH, SECOND_WIDTH, DUMMY_WIDTH = 3.0, 5.0, 1.5
 NMOS_LENGTH, PMOS_LENGTH = 0.45, 0.4
 HV_NMOS, HV_PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -17,7 +17,7 @@ sheet.text(-600, -490,
            "Each gate line stays low until the other switch gate has fallen, so the switches break before they make.")
 
 for side, y, select, other in (("A", -300, "SEL", "HO_B"), ("B", 300, "SELN", "HO_A")):
-    middle, gate, on, on_bar = f"MID_{side}", f"G{side}", f"HO_{side}", f"HON_{side}"
+    middle, gate, inner, on, on_bar = f"MID_{side}", f"G{side}", f"GN_{side}", f"HO_{side}", f"HON_{side}"
     sheet.text(-600, y - 140, f"cross-coupled NOR, side {side}")
     sheet.mos(HV_PMOS, f"MPS{side}", middle, select, "VDDH", "VDDH", NOR_PMOS_WIDTH, PMOS_LENGTH,
               "select input at the rail end because it settles first, as wide as MPF", at=(-600, y - 60))
@@ -28,17 +28,20 @@ for side, y, select, other in (("A", -300, "SEL", "HO_B"), ("B", 300, "SELN", "H
     sheet.mos(HV_NMOS, f"MNF{side}", gate, other, "VSS", "VSS", NOR_NMOS_WIDTH, NMOS_LENGTH,
               f"as MNS{side}", at=(400, y + 60))
 
-    sheet.text(1400, y - 140, f"dummy driver and switch driver, side {side}")
-    sheet.mos(HV_PMOS, f"MP1{side}", on_bar, gate, "VDDH", "VDDH", FIRST_WIDTH, PMOS_LENGTH,
-              "equal widths: HON falls fast to shorten the float and rises slower, "
-              "so the switch opens before its dummies form", at=(1400, y - 60))
-    sheet.mos(HV_NMOS, f"MN1{side}", on_bar, gate, "VSS", "VSS", FIRST_WIDTH, NMOS_LENGTH, "as MP1", at=(1400, y + 60))
-    sheet.mos(HV_PMOS, f"MP2{side}", on, on_bar, "VDDH", "VDDH", SECOND_WIDTH, PMOS_LENGTH,
-              "5 um with MN2 cut the float charge by 10% against 3 um at ss, VDDH 3.0 V, 85 C", at=(2400, y - 60))
-    sheet.mos(HV_NMOS, f"MN2{side}", on, on_bar, "VSS", "VSS", SECOND_WIDTH, NMOS_LENGTH,
-              "as wide as MP2, so the stronger NMOS opens the switch early in the HON rise "
-              "and the dummies then take back the released charge", at=(2400, y + 60))
+    sheet.text(1400, y - 140, f"switch driver, then dummy driver, side {side}")
+    sheet.mos(HV_PMOS, f"MP1{side}", inner, gate, "VDDH", "VDDH", FIRST_WIDTH, PMOS_LENGTH,
+              "buffers the NOR, which only drives this pair", at=(1400, y - 60))
+    sheet.mos(HV_NMOS, f"MN1{side}", inner, gate, "VSS", "VSS", FIRST_WIDTH, NMOS_LENGTH, "as MP1", at=(1400, y + 60))
+    sheet.mos(HV_PMOS, f"MP2{side}", on, inner, "VDDH", "VDDH", SECOND_WIDTH, PMOS_LENGTH,
+              "5 um with MN2 drives the switch, the dummy inverter and the other NOR", at=(2400, y - 60))
+    sheet.mos(HV_NMOS, f"MN2{side}", on, inner, "VSS", "VSS", SECOND_WIDTH, NMOS_LENGTH, "as MP2", at=(2400, y + 60))
+    sheet.mos(HV_PMOS, f"MP3{side}", on_bar, on, "VDDH", "VDDH", DUMMY_WIDTH, PMOS_LENGTH,
+              "the dummies follow their own switch gate, one stage later: an opening switch's charge "
+              "is taken back within that stage, and a closing switch meets its dummies' charge with "
+              "the array already on VIN, so nothing lands on VIN alone while it floats", at=(3000, y - 60))
+    sheet.mos(HV_NMOS, f"MN3{side}", on_bar, on, "VSS", "VSS", DUMMY_WIDTH, NMOS_LENGTH,
+              "as MP3, small since the two dummies are 0.3 um each", at=(3000, y + 60))
 
-    sheet.wire_load(f"CG{side}", gate, 1, "local Metal1, about 10 um", at=(3400, y - 60))
-    sheet.wire_load(f"CM{side}", middle, 0.5, "stack node, diffusion and 5 um of Metal1", at=(3400, y + 60))
+    sheet.wire_load(f"CG{side}", gate, 1, "local Metal1, about 10 um", at=(3800, y - 60))
+    sheet.wire_load(f"CM{side}", middle, 0.5, "stack node, diffusion and 5 um of Metal1", at=(3800, y + 60))
 sheet.write()
