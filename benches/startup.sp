@@ -40,8 +40,6 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
-* KLU solves the whole circuit faster; the block runs below go back to the default solver
-.option klu
 xdut vdd vddh 0 vrefh vrefl clk rst_n code0 code0 code0 code0 code0 code0 code0 code0 code0 code9
 + trim0 trim1 trim2 trim3 trim4 sync vout bacorda
 cload vout 0 2p
@@ -65,16 +63,18 @@ cload vout 0 2p
 
 .control
 set num_threads=1
-* whole circuit, 1 us ramp
+* whole circuit, 1 us ramp; 7 us keeps 6 us of record after the supply is up, and a bias that is not
+* running by then reads as the whole record
 save v(vddh) v(xdut.xbias.nbias)
-tran 10n 10u uic
+tran 10n 7u uic
 let drop = v(vddh) - v(xdut.xbias.nbias)
 let supply = v(vddh)
 linearize supply drop
 wrdata bias_ramp_1us.txt supply drop
 
 * bias block, 1 ms ramp
-* the block runs keep the sparse solver: with KLU the time step collapses on the decoupled VDD at ss_cold
+* every case keeps the sparse solver: with KLU the time step collapsed on the decoupled VDD at
+* ss_cold, in the block runs and, with the start-up fault planted, in the whole circuit
 alterparam startcase=1
 reset
 option sparse

@@ -1,11 +1,30 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures
-are from the schematic with estimated wire loads.
+Each entry is a failure met while the design was built, with its cause and the fix. A figure
+from the first cut comes from the schematic with estimated wire loads; later figures say whether
+they come from the schematic or from the netlist extracted from the drawn cdac_pair.
 
 Bias and buffer
 ---------------
+
+Output device out of saturation at the bottom of the range
+  The output NMOS (6/1 um) had 0.25 V across it at code 0 against a Vdsat of 0.31 V at tt and
+  0.40 V at ff_hot, which cut the loop gain at ff_hot from 95 to 77 dB. A 48/1 um device alone
+  dropped its gate voltage by 0.3 V and pushed the NMOS cascode into triode at ff_hot, so the
+  folding stack was resized under it: sinks 160/4 um with 2.25 kOhm (a first try at 240/6 um
+  loaded VBN so much that the bias settled slowly), cascodes 60/1 um, and the compensation
+  resistor 4.3 kOhm for a phase margin of 68 to 72 degrees. Every buffer device is in saturation
+  at VOUT 0.25 and 0.85 V at each corner, the output device by 59 mV at ff_hot (operating points
+  of the buffer block), and the loop gain at VIN 0.25 V, ff_hot, is 96.7 dB.
+
+Bias that started only on a ramp
+  The start-up leg kicked VBP through a capacitor from VDDH and was then cleared for good, so with
+  VDDH up the zero-current state was stable: at ss_cold a stopped bias never restarted. A
+  level-sensing leg replaces it: a 0.5/100 um PMOS (0.46 uA) pulls a node high that turns on a
+  pull-down on VBP, and VBN turns that node off once the bias runs. The startup bench covers a
+  1 us ramp of the whole circuit, a 1 ms ramp and a stopped bias on a steady supply.
+
 
 Folding sinks in triode
   The first sinks (40 um / 8 um over a 0.35 V degeneration drop) ran at Vds 0.38 V against a
@@ -42,6 +61,18 @@ Offset sigma of 1.17 mV
 
 String, trees and arrays
 ------------------------
+
+Termination against the extracted top-plate parasitic
+  The schematic's termination unit (5.06 um, 39.2 fF) was one unit less an estimated 23 fF of
+  top-plate parasitic. The drawn core extracts 43.1 and 43.5 fF of wiring on the two top plates
+  (mostly TopMetal1 edges over the grounded plates and the TopMetal2 strap between each array's
+  two blocks) and about 2 fF of switch junctions, so the termination is now 3.4 um (17.9 fF).
+  A fine interleave of the two arrays was not drawn, because Magic charges about 0.25 fF of
+  top-plate parasitic for every unit edge that faces another array's unit; the arrays are
+  placed in four blocks (A, B, B, A) with grounded dummy columns between them, symmetric under a
+  half turn, so both arrays and every bit share one centroid. The carry bench on cdac_pair alone
+  reads every carry within 0.03 LSB at each corner on the extracted netlist.
+
 
 Compression by the top-plate parasitic
   With a full 62.5 fF termination unit the boundary DNL was 0.37 LSB at tt, because the array's
@@ -136,9 +167,10 @@ Handover glitch at VOUT
   unity-gain frequency the pair's Cgs lets the common source move the input gate, and 40 kOhm
   took the phase margin from 72 to 60 degrees at ff_hot. 20 kOhm was kept, with 65.5 degrees
   there. Its thermal noise, about 18 nV per root hertz, is an estimate and adds roughly 0.09 LSB
-  rms over the buffer's bandwidth. The glitch itself is made by the dummies of the incoming
-  switch, which release their charge one inverter before the switch conducts. Removing it at the
-  source is open work on the handover driver.
+  rms over the buffer's bandwidth. The glitch itself was made by the dummies of the incoming
+  switch, which released their charge one inverter before the switch conducted; the dummies now
+  follow their own switch gate (see the kick of the idle array, attempt 2). What is left is the
+  outgoing switch's own charge in the few tens of ps before its dummies form.
 
 Rails without decoupling
   With ngspice's trtol lifted to 7 for the co-simulation's devices, whole-circuit runs stopped on
@@ -149,10 +181,26 @@ Rails without decoupling
   ns after a handover, so the forced trtol of 1 was kept; the decoupling stays, since a hard
   macro never sees a bare source.
 
+Benches over the limit of one run
+  The first cut held each of 50 codes for four periods, 204 us of the whole circuit a corner,
+  about 23 minutes when idle against signoff's 30-minute limit for one run, and loaded machines
+  passed it. The two codes of a boundary differ by one LSB, so the buffer-node memory between
+  them is 0.01 LSB: each pair is now held for five periods (the lower code three, read in the
+  second and third, the upper code two, read in the first and second), so each code is still
+  read on both arrays. The upper code's second reading carries the lean towards the next pair
+  through C_XY, at most 64 codes of swing, which the extracted 0.1 fF makes 0.002 LSB. The
+  carries of segments 0 and 15 moved to the carry bench on cdac_pair alone, which reads all
+  three segments' carries on the extracted arrays in 98 us of that block; the whole circuit
+  keeps the carries of segment 7. The run is now 97.5 us a corner. The hold bench, eight codes of
+  13 periods (105.5 us), took 17 minutes a corner in a loaded CI run, so it runs as two benches of
+  four codes: hold (511, 512, 526 and 544), which the locked row judges, and hold_ends (0, 43, 981
+  and 1023), which the project's own row hold_string_ends holds to the same limit.
+
 Supply bench ran twice
   The supply deck held both a .tran card and a control block with run, so ngspice ran the
   transient twice and the second run reopened the logic's simulation, which cannot be reused.
-  The deck now has no control block.
+  The deck then had no control block; now that it also writes the record that shows the logic
+  ran, it has the control block and its tran alone, and no .tran card.
 
 Mid-scale runs of the output path
   The trim search and the production trim run the output path alone (string, arrays, shifters,
@@ -209,6 +257,17 @@ Kick of the idle array through the shared taps
 
   Code 511 keeps less than the 20% margin at ff_hot: the charge of the idle array's parasitics
   at s2 and the handover residual set it.
+
+Supply steps read on an array that held through them
+  At ff_hot the trimmed offset of one seed reached 2.10 LSB against 2 LSB. The trim runs stepped
+  both rails in the middle of a period and read the array that had held its charge through the
+  step: a VDDH step of 0.6 V reaches that floating top plate through the handover switch's gate
+  and moved the reading by about 1.5 LSB, which the arrays prepared after the step do not show.
+  A step now ramps just after a handover, so the idle array takes its charge at the new supplies
+  before it is read, and the array held through the step is not read. The same seed then reads
+  0.82 LSB at worst. The runs read both rails at their minimum and at their maximum: after the
+  arrays had taken their charge at each pair, the offset fell by 0.4 LSB for VDDH 3.0 to 3.6 V
+  and by 0.1 LSB for VDD 1.08 to 1.32 V (that seed at 85 C), so the crossed pairs lie between.
 
 Trim step the same at every temperature
   The first trim-step run changed the temperature with an option inside one control block after

@@ -86,8 +86,14 @@ def pick_trim(offset_lsb):
     return max(-15, min(15, steps)), abs(steps) > 15
 
 
+# the divider sits between the references, so the step should not follow VDDH. The first cut also
+# read it at 3.0 and 3.6 V, and no sample spread by more than 2.2% over temperature and VDDH
+# together; those runs took a fifth of each sample's time
+TRIM_STEP_VDDH = (3.3,)
+
+
 def trim_step_decks():
-    """Block runs of bias, buffer and trim_idac: one deck a temperature, each at three VDDH levels."""
+    """Block runs of bias, buffer and trim_idac: one deck a temperature."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     decks = []
@@ -112,7 +118,7 @@ def trim_step_decks():
             "cload vout 0 2p",
             ".control",
         ]
-        for index, vddh in enumerate((3.0, 3.3, 3.6)):
+        for index, vddh in enumerate(TRIM_STEP_VDDH):
             for name, sign in (("up", 1), ("down", 0)):
                 lines += [f"alterparam vddh_run={vddh}", f"alterparam sign={sign}", "alterparam magnitude=15",
                           "reset", "op", f"let {name}{index} = v(vout)", f"print {name}{index}"]
@@ -130,7 +136,7 @@ def trim_steps():
         text, values = run_ngspice(path)
         if f"TEMP = {temperature:.6f}" not in text:
             raise MeasureError(f"{path.name} did not run at {temperature} C")
-        for index, vddh in enumerate((3.0, 3.3, 3.6)):
+        for index, vddh in enumerate(TRIM_STEP_VDDH):
             if f"up{index}" not in values or f"down{index}" not in values:
                 raise MeasureError(f"{path.name}: no value for up{index} or down{index}")
             found[(temperature, vddh)] = (values[f"up{index}"] - values[f"down{index}"]) / 30

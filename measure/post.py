@@ -254,7 +254,7 @@ def startup(folder):
     figures, drops = {}, {}
     for case in ("ramp_1us", "ramp_1ms", "stopped"):
         times, (vddh, drop) = read_wrdata(Path(folder) / f"bias_{case}.txt", 2)
-        figures[case] = dac.start_after_supply(times, vddh, drop, least_vddh, 0.05, 0.02, 8e-6, case == "stopped")
+        figures[case] = dac.start_after_supply(times, vddh, drop, least_vddh, 0.05, 0.02, 5.5e-6, case == "stopped")
         drops[case] = drop[-1]
     print(f"start_us = {max(figures.values()) * 1e6:.6g}")
     for case, seconds in figures.items():
@@ -263,7 +263,7 @@ def startup(folder):
 
 
 def main(argv):
-    benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold,
+    benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold, "hold_ends": lambda folder: hold(folder, "hold_ends"),
                "crossed": lambda folder: hold(folder, "crossed"), "startup": startup, "supply": supply,
                "carry": carry}
     if len(argv) not in (2, 3) or argv[1] not in benches:

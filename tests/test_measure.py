@@ -399,7 +399,7 @@ def test_hold_post_known_spike_and_step(tmp_path, capsys):
     post.hold(tmp_path)
     found = printed(capsys)
     assert found["code_0544_deviation_lsb"] == pytest.approx(0.8, abs=0.02)
-    assert found["code_0043_deviation_lsb"] == pytest.approx(0.1, abs=0.02)
+    assert found["code_0526_deviation_lsb"] == pytest.approx(0.1, abs=0.02)
     assert found["deviation_lsb"] == pytest.approx(0.8, abs=0.02)
     assert found["handover_step_lsb"] == pytest.approx(0.2, abs=0.02)
     assert found["handover_step_to_a_lsb"] == pytest.approx(0.2, abs=0.02)
@@ -436,9 +436,14 @@ def test_hold_post_taps_and_the_two_reset_edges_apart(tmp_path, capsys):
     assert found["code_0512_s7_tap_lsb"] == pytest.approx(2, abs=0.05)
     assert found["code_0512_tap_lo_lsb"] == pytest.approx(4, abs=0.05)
     assert found["code_0512_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["deviation_lsb"] == pytest.approx(0.6, abs=0.02)
+
+    synthetic_record(tmp_path, "hold_ends", value, tap)
+    post.hold(tmp_path, "hold_ends")
+    found = printed(capsys)
     assert found["code_0981_tap_lo_lsb"] == pytest.approx(3, abs=0.05)
     assert found["code_0981_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
-    assert found["deviation_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert found["deviation_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_hold_post_fails_without_taps(tmp_path):

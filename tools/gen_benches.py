@@ -18,7 +18,10 @@ WALKING = [0] + [1 << bit for bit in range(10)] + [1023] + [1023 ^ (1 << bit) fo
 # the carries in segments 0 and 15 are read on cdac_pair alone by the carry bench, which holds the
 # string ends' tap voltages; the whole circuit keeps those of segment 7 beside the 15 boundaries
 PAIRS = sorted([64 * k - 1 for k in range(1, 16)] + [64 * 7 + carry for carry in (15, 31, 47)])
-HOLD_CODES = [0, 43, 511, 512, 526, 544, 981, 1023]
+# two runs of four codes each, so that neither passes 12 minutes on an idle machine: the codes
+# whose kick lands mid-string, and those beside the string ends
+HOLD_CODES = [511, 512, 526, 544]
+HOLD_END_CODES = [0, 43, 981, 1023]
 
 
 def dnl_schedule():
@@ -43,7 +46,10 @@ BENCHES = {
     "dnl": {"title": "bacorda dnl bench: segment boundaries and major carries on both arrays",
             "schedule": dnl_schedule(), "tail": 0},
     "settle": {"title": "bacorda settle bench: full-scale steps", "schedule": [(0, 4), (1023, 5), (0, 5)], "tail": 0},
-    "hold": {"title": "bacorda hold bench: codes held for thirteen periods", "schedule": [(code, 13) for code in HOLD_CODES], "tail": 0},
+    "hold": {"title": "bacorda hold bench: mid-string codes held for thirteen periods",
+             "schedule": [(code, 13) for code in HOLD_CODES], "tail": 0},
+    "hold_ends": {"title": "bacorda hold bench: codes beside the string ends held for thirteen periods",
+                  "schedule": [(code, 13) for code in HOLD_END_CODES], "tail": 0},
     "supply": {"title": "bacorda supply bench: a new code every period", "schedule": [(code, 1) for code in SUPPLY_CODES], "tail": 0},
     "crossed": {"title": "bacorda crossed-supply bench: codes held with the core rail low and VDDH high",
                 "schedule": [(1023, 6), (0, 6)], "tail": 0},
@@ -111,19 +117,20 @@ def deck(name, spec):
     ]
     if name == "supply":
         start, end = FIRST_PERIOD + 2 * CONVERSION_PERIOD, FIRST_PERIOD + (periods - 1) * CONVERSION_PERIOD
-        # the transient runs from the control block alone: a .tran card as well would run it twice,
-        # and the logic's co-simulation cannot be started a second time
+        # the transient and its measures run from the control block alone: a .tran card as well
+        # would run it twice, and the logic's co-simulation cannot be started a second time
         lines += [
-            f".meas tran idd avg i(vvdd) from={start:.9g} to={end:.9g}",
-            f".meas tran iddh avg i(vvddh) from={start:.9g} to={end:.9g}",
-            f".meas tran iref avg i(vrefh) from={start:.9g} to={end:.9g}",
-            ".meas tran current_ua param='-(idd+iddh)*1e6'",
-            ".meas tran vdd_ua param='-idd*1e6'",
-            ".meas tran vddh_ua param='-iddh*1e6'",
-            ".meas tran reference_ua param='-iref*1e6'",
             ".save i(vvdd) i(vvddh) i(vrefh) v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
             ".control",
             f"tran 10n {stop:.9g} uic",
+            f"meas tran idd avg i(vvdd) from={start:.9g} to={end:.9g}",
+            f"meas tran iddh avg i(vvddh) from={start:.9g} to={end:.9g}",
+            f"meas tran iref avg i(vrefh) from={start:.9g} to={end:.9g}",
+            "let current_ua = -(idd + iddh) * 1e6",
+            "let vdd_ua = -idd * 1e6",
+            "let vddh_ua = -iddh * 1e6",
+            "let reference_ua = -iref * 1e6",
+            *(f"print {name}" for name in ("current_ua", "vdd_ua", "vddh_ua", "reference_ua")),
             "wrdata wave.txt v(vout) v(xdut.vin) v(xdut.sel_h) v(sync)",
             ".endc",
         ]
@@ -132,7 +139,7 @@ def deck(name, spec):
         # shows the order of the phases
         phases = ["v(xdut.rst_a)", "v(xdut.bla5)", "v(xdut.bha5)"] if name == "dnl" else []
         # the hold run keeps the taps that its codes sit on
-        taps = [f"v({tap})" if tap.startswith("vref") else f"v(xdut.{tap})" for tap in TAPS] if name == "hold" else []
+        taps = [f"v({tap})" if tap.startswith("vref") else f"v(xdut.{tap})" for tap in TAPS] if name.startswith("hold") else []
         lines += [
             ".control",
             "save v(vout) v(xdut.vin) v(xdut.sel_h) v(sync) " + " ".join(phases + taps),
@@ -272,7 +279,7 @@ def main():
                 "sample_before_end_s": SAMPLE_BEFORE_END, "schedule": [[code, n] for code, n, *_ in spec["schedule"]]}
         if any(len(entry) > 2 for entry in spec["schedule"]):
             plan["reads"] = [entry[2] for entry in spec["schedule"]]
-        if name == "hold":
+        if name.startswith("hold"):
             plan["taps"] = TAPS
         (root / "benches" / f"{name}.json").write_text(json.dumps(plan, indent=1) + "\n")
     (root / "benches" / "carry.sp").write_text(carry_deck())

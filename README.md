@@ -28,41 +28,36 @@ CLK, RST_N, CODE[9:0] ─ conv_ctrl (SystemVerilog) ─ kit inverters ─ tree a
 
 ## Results
 
-Every figure below comes from the schematic (every analog block on transistors, with junction
-areas and estimated wire loads, and conv_ctrl running in ngspice's d_cosim on Icarus), from
-clocked transients of the reset, connect and handover sequence.
+Figures come from clocked transients of the reset, connect and handover sequence, with every
+analog block on transistors and conv_ctrl running in ngspice's d_cosim on Icarus. cdac_pair is
+drawn in Magic (doc/figures/cdac_pair_layout.png), and every bench runs the netlist extracted from
+it; the other blocks are schematics with junction areas and estimated wire loads.
 
-All figures are from the last full CI run (`bash .ci/run` on a fresh clone, which runs
-`signoff run signoff/bacorda.toml`), on the schematic. Its last line was SIGNOFF OPEN: every
-failure is on the list in signoff/pending.
+All figures are from the last full CI run (`bash .ci/run` on a fresh clone with an empty HOME,
+which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). RESULT_LINE
 
 | row | figure | limit | tt / ss_cold / ff_hot |
 |---|---|---|---|
-| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | 0.52 / 0.50 / 0.57 LSB |
-| dnl_boundary | worst DNL over the 15 boundaries and the major carries, each array | within 0.5 LSB | 0.008 / 0.003 / 0.023 LSB |
-| settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | 1.08 us at ss_cold |
-| hold | excursion over ten periods, handovers included | within 0.5 LSB | **1.22 / 0.69 / 1.87 LSB, missed** |
-| phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | 69.0 / 70.5 / 65.5 deg |
-| startup | bias within 5% after both supplies ramp in 1 us | at most 5 us | 0.90 / 1.56 / 0.97 us |
-| offset_trimmed | worst of 40 seeds, -40 C and 85 C, supplies stepped | within 2 LSB | 1.72 / 1.52 / 1.96 LSB |
-| offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | 1.68 / 1.66 / 1.69 LSB |
-| production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | 1.00 at ss_cold |
-| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | 142.9 uA at tt |
-| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | 0.49 LSB |
+| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | FUNCTION |
+| dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | DNL |
+| dnl_carry (cdac_pair alone) | worst DNL at the carries of segments 0, 7 and 15, each array | within 0.5 LSB | CARRY |
+| settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | SETTLE at ss_cold |
+| hold | excursion over ten periods, handovers included, at eight codes | within 0.5 LSB | HOLD |
+| phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | PM |
+| startup | bias within 5% after a 1 us ramp, a 1 ms ramp and a stopped bias | at most 5 us | START |
+| offset_trimmed | worst of 40 seeds, 27 C, -40 C and 85 C, both rails at minimum and maximum | within 2 LSB | TRIMMED |
+| offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | SIGMA |
+| production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | PRODUCTION at ss_cold |
+| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | SUPPLY at tt |
+| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | CROSSED |
 
-The hold row is missed because the idle array's reset and connect kick the taps that the
-active array shares, and the trees make the kick long enough for the buffer to follow (about
-1 LSB at codes 511 to 544). The model, INL, logic bench, reset test and flow rows are not built
-yet, nor is the drawn core, so no figure here comes from an extracted layout. Both are listed
-in signoff/pending. At tt the VDD current is 0.9 uA without conv_ctrl, which runs in d_cosim,
-and the references supply 162.7 uA (string and trim divider), reported apart from the rails.
-The datasheet (doc/datasheet.md) gives more figures and the plots.
+HOLD_NOTE The model, INL, logic bench, reset test and flow rows are not built yet and are listed
+in signoff/pending, as is the stretch row for untrimmed offset sigma, which is missed. The
+references supply REFERENCE at tt (the 2 kOhm string and the trim divider), reported apart from the rails.
+The datasheet (doc/datasheet.md) gives more figures and the plots, and doc/crossings.md the
+blocks' shortest benches at the crossings of the supply, temperature and process ranges.
 
-The whole-circuit transient runs at 7.1 CPU seconds per simulated microsecond (the function
-bench at tt in the last full CI run: 328 s for 46.5 us on one core). That is over the plan's
-3 CPU seconds, even after the input buffers were removed and the drivers cut to inverter pairs.
-The last full CI run (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores) took 41
-minutes, over the 30 minutes aimed at. The dnl bench alone takes 23 minutes at each corner.
+CPU_PARAGRAPH
 
 ## Ports
 
@@ -90,14 +85,18 @@ on the PATH) and then run:
 
     make main     # the whole circuit converting walking codes at tt; prints VOUT against the line
     make test     # the measurement and trim code's tests
+    make rules    # LU.b and the wide-metal spacing rules on the drawn cdac_pair
 
 `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner, and `bash .ci/run` runs
-what CI runs: the build from source, the tests, and `signoff run` on every configuration in
-signoff/.
+what CI runs: the build from source (the GDS of cdac_pair included), the tests, the layout-rule
+script, and `signoff run` on every configuration in signoff/. `make crossings` runs each block's
+shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.md; `make
+figures` draws the datasheet's plots from the last `signoff run`.
 
-The project needs these tools: xschem (netlists the leaf cells), ngspice with its Icarus bridge
-(every bench), Icarus Verilog (conv_ctrl), Python 3 with pytest (measurement, trim search and
-production trim), and `signoff`, the project's sign-off command, which runs the benches at every
+The project needs these tools: xschem (netlists the leaf cells), Magic (draws cdac_pair),
+ngspice with its Icarus bridge (every bench), Icarus Verilog (conv_ctrl), Python 3 with pytest
+and the klayout module (measurement, trim search, production trim and the layout-rule script),
+matplotlib for `make figures` (installed by that target), and `signoff`, the project's sign-off command, which runs the benches at every
 corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the list in
 signoff/pending.
@@ -107,9 +106,10 @@ signoff/pending.
 | path | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, each typed out by its script in tools/ |
+| layout/ | the Magic script that draws cdac_pair |
 | bacorda.spice | the top level: ports, kit-cell drivers, level shifters and the logic's co-simulation |
 | rtl/ | conv_ctrl and its one-input, two-output wrapper for d_cosim |
 | benches/ | ngspice decks; the clocked whole-circuit decks and their code schedules are written by tools/gen_benches.py |
-| measure/ | measurement, trim search and production trim |
+| measure/ | measurement, trim search, production trim and the layout-rule script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review, the design notes and the datasheet |

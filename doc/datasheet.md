@@ -2,10 +2,11 @@
 
 Bacorda is a 10-bit threshold DAC macro in IHP SG13G2: a 4-bit rppd string with
 transmission-gate trees, two 6-bit cap_cmim arrays in ping-pong and a unity-gain folded-cascode
-buffer on the 3.3 V rail, with a 5-bit offset trim. Every figure here is from the schematic
-(junction areas and estimated wire loads, conv_ctrl in ngspice's d_cosim), from the last full CI
-run, which runs `signoff run signoff/bacorda.toml` on a fresh clone. No figure comes from the
-model or from an extracted layout, since neither is built yet.
+buffer on the 3.3 V rail, with a 5-bit offset trim. Every figure here is from the last full CI
+run, which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml on a fresh clone.
+cdac_pair, both arrays with their switches, is drawn in Magic and every bench runs the netlist
+extracted from it; the other blocks are schematics with junction areas and estimated wire loads,
+and conv_ctrl runs in ngspice's d_cosim. No figure comes from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -25,46 +26,65 @@ and ff_hot (ff, 1.32 V, 3.6 V, 85 C, passives bcs).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| error against the line, walking codes | 0.52 LSB | 0.50 LSB | 0.57 LSB | 1 LSB |
-| offset at code 0 | 1.60 LSB | 1.62 LSB | 1.57 LSB | |
-| gain error | -0.50% | -0.46% | -0.55% | |
-| boundary and carry DNL, worst array | 0.008 LSB | 0.003 LSB | 0.023 LSB | 0.5 LSB |
-| boundary DNL across arrays | 0.010 LSB | 0.004 LSB | 0.023 LSB | |
-| difference between arrays at one code | 0.20 LSB | 0.19 LSB | 0.22 LSB | |
-| full-scale settling from the first handover | | 1.08 us | | 1.5 us |
-| hold excursion over ten periods | 1.22 LSB | 0.69 LSB | 1.87 LSB | 0.5 LSB, missed |
-| net step at the buffer input per handover | 0.22 LSB | 0.14 LSB | 0.27 LSB | |
-| buffer phase margin, VIN 0.25 to 0.85 V | 69.0 deg | 70.5 deg | 65.5 deg | 60 deg |
-| buffer unity-gain frequency | 4.2 MHz | 4.0 MHz | 4.0 MHz | |
-| bias start-up after a 1 us supply ramp | 0.90 us | 1.56 us | 0.97 us | 5 us |
-| current from VDD and VDDH at 1 MS/s | 142.9 uA | | | 310 uA |
-| current from the references (string and trim divider) | 162.7 uA | | | |
+| error against the line, walking codes | 0.067 LSB | 0.093 LSB | 0.076 LSB | 1 LSB |
+| offset at code 0 | 4.28 LSB | 4.08 LSB | 4.61 LSB | |
+| gain error | -1.03% | -0.94% | -1.15% | |
+| boundary and carry DNL, worst array (whole circuit) | 0.023 LSB | 0.063 LSB | 0.096 LSB | 0.5 LSB |
+| boundary DNL across arrays | 0.025 LSB | 0.064 LSB | 0.095 LSB | |
+| difference between arrays at one code | 0.056 LSB | 0.071 LSB | 0.014 LSB | |
+| carry DNL of cdac_pair alone, segments 0, 7 and 15 | 0.018 LSB | 0.020 LSB | 0.022 LSB | 0.5 LSB |
+| full-scale settling from the first handover | | 1.07 us | | 1.5 us |
+| shift of the held output while the idle array takes a full-scale code | | 0.10 LSB | | |
+| hold excursion over ten periods, worst code | 0.31 LSB | 0.22 LSB | 0.42 LSB | 0.5 LSB |
+| hold excursion at code 511 | 0.31 LSB | 0.21 LSB | 0.42 LSB | |
+| hold excursion at codes 0, 43, 981 and 1023, worst | 0.17 LSB | 0.14 LSB | 0.22 LSB | 0.5 LSB |
+| hold excursion at code 512 after the idle array's s2 and s7 edges | 0.033, 0.034 LSB | 0.023, 0.024 LSB | 0.044, 0.044 LSB | |
+| step at the buffer input per handover, to a and to b | 0.056, 0.009 LSB | 0.071, 0.012 LSB | 0.017, 0.010 LSB | |
+| hold at VDD 1.08 V, VDDH 3.6 V, -40 C (ss) | | 0.16 LSB | | 0.5 LSB |
+| buffer phase margin, VIN 0.25 to 0.85 V | 70.5 deg | 71.8 deg | 68.0 deg | 60 deg |
+| buffer unity-gain frequency | 5.0 MHz | 4.3 MHz | 5.9 MHz | |
+| bias start-up: 1 us ramp, 1 ms ramp, stopped bias | 0.90, 0, 1.11 us | 1.05, 0, 1.10 us | 0.71, 0, 1.01 us | 5 us |
+| current from VDD and VDDH at 1 MS/s | SUPPLY_CURRENT | | | 310 uA |
+| current from the references (string and trim divider) | REFERENCE_CURRENT | | | |
 
-The VDD current (0.9 uA at tt) does not include conv_ctrl, which runs in d_cosim. The hold
-excursion is set by the idle array's reset and connect kicking the shared taps, about 1 LSB at
-codes 511 to 544 (doc/design_notes.rst).
+The VDD current does not include conv_ctrl, which runs in d_cosim. A start-up figure of 0 means
+that the bias was running by the time VDDH reached 3.0 V. The hold row is set at code 511, where
+the idle array's own parasitics move by a segment at its reset and the charge reaches the taps
+that the active array shares, and at every code by what is left of the handover
+(doc/design_notes.rst, kick of the idle array).
 
 ## Offset and trim
 
 Forty fixed mismatch seeds at each corner, trimmed at 27 C and nominal supplies, then read at
--40 C and 85 C with VDD and VDDH stepped over their ranges. The trim search runs the output path
-(string, arrays with their switches, shifters, handover driver, bias, buffer and trim) at code
-512, where the trees and bottom plates stand still. The trim step comes from operating points
-of the bias, buffer and trim block at +15 and -15 steps, at each temperature and at VDDH 3.0,
-3.3 and 3.6 V, in the same sample.
+27 C, -40 C and 85 C with both rails at their minimum and at their maximum. The trim search runs
+the output path (string, arrays with their switches, shifters, handover driver, bias, buffer and
+trim) at code 512, where the trees and bottom plates stand still; after each supply step it reads
+the array that took its charge at the new supplies. The trim step comes from operating points of
+the bias, buffer and trim block at +15 and -15 steps, at each temperature, in the same sample.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| untrimmed offset, range | -4.16 to 3.43 LSB | -4.04 to 3.43 LSB | -4.31 to 3.44 LSB | |
-| untrimmed offset, sigma | 1.68 LSB | 1.66 LSB | 1.69 LSB | 2 LSB (stretch) |
-| trimmed offset, worst over temperature and supply | 1.72 LSB | 1.52 LSB | 1.96 LSB | 2 LSB |
-| trim step at 27 C | 0.501 to 0.507 mV | 0.499 to 0.505 mV | 0.503 to 0.509 mV | |
-| trim step at -40 C | 0.502 to 0.509 mV | 0.500 to 0.507 mV | 0.504 to 0.511 mV | |
-| trim step at 85 C | 0.500 to 0.506 mV | 0.498 to 0.504 mV | 0.502 to 0.508 mV | |
+| untrimmed offset, range | -6.02 to 5.33 LSB | -5.89 to 5.34 LSB | -6.18 to 5.33 LSB | |
+| untrimmed offset, sigma | SIGMA_TT | SIGMA_SS | 2.33 LSB | 2 LSB (stretch, missed) |
+| trimmed offset, worst over temperature and supply | 0.94 LSB | 0.90 LSB | 0.88 LSB | 2 LSB |
+| trim step at 27 C | 0.501 to 0.506 mV | 0.499 to 0.504 mV | 0.503 to 0.508 mV | |
+| trim step at -40 C | 0.502 to 0.507 mV | 0.500 to 0.506 mV | 0.504 to 0.509 mV | |
+| trim step at 85 C | 0.500 to 0.505 mV | 0.498 to 0.503 mV | 0.502 to 0.506 mV | |
 
-The production trim at ss_cold passed all 40 seeds: trimmed offset at most 0.70 LSB, handover
-step at most 0.31 LSB, and boundary DNL from block runs of the string and both arrays at most
-0.058 LSB. No seed was out of the trim range.
+The production trim at ss_cold passed all 40 seeds: trimmed offset at most 0.45 LSB, handover
+step at most 0.10 LSB, and boundary DNL from block runs of the string and both arrays at most
+0.065 LSB. No seed was out of the trim range.
+
+## Drawn core
+
+cdac_pair is 199.9 um by 157.3 um (31,436 um2). Each array's 64 units sit in two blocks of an
+A, B, B, A arrangement, symmetric under a half turn, inside a ring of dummy units, with grounded
+dummy columns and TopMetal1 shields between the blocks. The extraction gives 43.1 and 43.5 fF of
+wiring on the two top plates, 0.005 fF between them and 0.09 fF from VIN to each. It passes the
+kit's DRC and matches its schematic in LVS, and the project's script measures LU.b (worst distance
+to a substrate tie 8.9 um) and finds no wide-metal spacing violation.
+
+![cdac_pair in Magic](figures/cdac_pair_layout.png)
 
 ## Plots
 
@@ -74,4 +94,5 @@ step at most 0.31 LSB, and boundary DNL from block runs of the string and both a
 
 ![Code 511 held at tt](figures/hold.png)
 
-The plots are drawn by tools/plot_figures.py from the run folders of the full CI run.
+The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of the full CI
+run.
