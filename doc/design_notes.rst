@@ -178,8 +178,9 @@ Rails without decoupling
   through 0.5 Ohm and nothing else. Each rail in the benches now carries 100 pF of the chip's
   decoupling at the macro. That cured the run in which it first showed, but two of nine runs of
   the next full pass (dnl at ss_cold after 9.5 us, hold at tt after 77.5 us) still stopped a few
-  ns after a handover, so the forced trtol of 1 was kept; the decoupling stays, since a hard
-  macro never sees a bare source.
+  ns after a handover, so the forced trtol of 1 was kept. With xtrtol=7 and reltol 5e-4, 17% faster than trtol 1
+  on one function run, the function and hold runs at tt stopped the same way. The decoupling
+  stays, since a hard macro never sees a bare source.
 
 Benches over the limit of one run
   The first cut held each of 50 codes for four periods, 204 us of the whole circuit a corner,
@@ -205,27 +206,27 @@ Supply bench ran twice
 Mid-scale runs of the output path
   The trim search and the production trim run the output path alone (string, arrays, shifters,
   handover driver, bias, buffer and trim) at code 512, where the trees and bottom plates stand
-  still. A sequence that started at 0.3 us ran while the bias was still settling, and the
-  buffer's input capacitance changing with it drooped the output by 1 LSB within a period. Both
-  arrays are now held in reset until s7 of the period before the sequence starts at 1.2 us. The
-  array that drives the first period was released while the bias was still starting (with a
-  start at 0.8 us it read 40 mV low at -40 C), and the second period keeps 1% of that through the buffer-node
-  memory, so the first supply pair is read in the third period (and the fourth, where both
-  arrays are wanted). At -40 C and 85 C these readings agree with a start at 4 us within
-  0.03 mV (0.05 LSB). Supply steps placed on
-  the handover edges, and shifter inputs driven straight from a slow source, stopped some
-  mismatch samples on a time step too small; the supply steps now ramp in the middle of a period,
-  the shifters take their inputs from kit buffers as in the whole circuit, and each rail carries
-  the chip's decoupling (see rails without decoupling), which let these runs go from reltol 1e-4
-  with a 2 ns step limit to the whole circuit's reltol 1e-3 with 10 ns. On a cold run at -40 C
-  the readings moved by at most 0.03 mV (0.05 LSB) and the run took 37% less time.
+  still. A sequence that started from zero at 0.3 us ran while the bias was still settling, and
+  the buffer's input capacitance changing with it drooped the output by 1 LSB within a period.
+  Started from zero, the bias took about 3 us to settle within 0.02 mV at the output, and the
+  array released during that time spoiled the next period through the buffer-node memory, so
+  each run spent about 3.5 us before its first reading. Initial conditions on the bias and
+  buffer nodes from an operating point of those blocks did not shorten it, because the zero start
+  of every other node pulled the bias away at once. The runs now start from the operating point
+  of the whole path, with both arrays in reset and the bias running, and read from the first
+  period: at -40 C the first four readings agree within 0.01 mV, and with readings taken after a
+  4 us start from zero within 0.03 mV. A first try at that start failed to converge at -40 C,
+  with the arrays' release scheduled before time zero.
 
-  Two shorter starts failed. An operating point in place of the zero start did not converge at
-  -40 C (a singular matrix inside the string's resistors), and initial conditions on the bias
-  and buffer nodes from an operating point of those blocks alone were lost at once, because the
-  supplies and every other node of the zero start pull the bias away and it then settles at its
-  own rate. Setting the buffer node to mid-scale at the start did not help either, since the
-  error of the first period comes from its array's charge and not from the node.
+  Supply steps placed on the handover edges, and shifter inputs driven straight from a slow
+  source, stopped some mismatch samples on a time step too small. The supply steps now ramp
+  just after a handover (see supply steps read on an array that held through them), the shifters
+  take their inputs from kit buffers as in the whole circuit, each rail carries the chip's
+  decoupling, and the runs use the whole circuit's reltol 1e-3 with trtol 1 (ngspice's value for
+  the whole circuit, where the co-simulation sets it) and 10 ns steps, in place of reltol 1e-4
+  with a 2 ns step limit. At the default trtol of 7 one run at VDD 1.08 V, VDDH 3.6 V, 85 C stopped
+  on a time step too small a few ns after a handover; trtol 1 and reltol 1e-4 both carried it, and
+  agreed within 0.01 LSB.
 
 Kick of the idle array through the shared taps
   The first cut missed the hold row at every corner on the schematic (1.22, 0.69 and 1.87 LSB

@@ -24,7 +24,7 @@ A finding whose run belongs to the drawn core says so.
      - high
      - One sg13_hv NMOS reset switch (W 0.5 um, L 0.6 um) whose gate swings 0 to VDDH through a
        level shifter, so its overdrive barely changes over the 0.6 V span.
-     - dnl bench, all 15 boundaries, each array on its own. In the full CI run the worst boundary DNL of either array is 0.008, 0.003 and 0.023 LSB at tt, ss_cold and ff_hot.
+     - dnl bench, all 15 boundaries, each array on its own. In the full CI run the worst boundary DNL of either array is 0.023, 0.063 and 0.096 LSB at tt, ss_cold and ff_hot, on the extracted arrays.
    * - R2
      - Top and bottom reset switches opening in the same state share the bottom switches' charge
        onto the floating top plate: about 0.53 LSB of boundary DNL, different on each array.
@@ -38,22 +38,22 @@ A finding whose run belongs to the drawn core says so.
      - high
      - ref_string is about 4 kOhm in all, so R_unit * C_total is under 1 ns and the kick ends long
        before the buffer follows. The trim pairs take their gate step from a divider of their own.
-     - hold bench at codes 0, 43, 511, 512, 544, 981 and 1023. Missed: 1.22, 0.69 and 1.87 LSB at tt, ss_cold and ff_hot in the full CI run, worst at codes 511 to 544, because the trees' on resistance, not the string's, sets the length of the kick (doc/design_notes.rst). The row is in signoff/pending.
+     - hold benches at codes 0, 43, 511, 512, 526, 544, 981 and 1023. The first cut missed the row (1.22, 0.69 and 1.87 LSB at tt, ss_cold and ff_hot), because the trees' on resistance, not the string's, sets the length of the kick. After the changes under R14 to R18 and a 2 kOhm string the full CI run holds within 0.31, 0.22 and 0.42 LSB, on the extracted arrays.
    * - R4
      - The interleaved arrays' top-plate straps run side by side, and 60 fF between them moves the
        active output by about 1 LSB when the idle array resets.
      - high
      - Grounded shields between the straps and C_XY under 0.08% of C_total. The schematic carries
        an estimated 3 fF between the top plates.
-     - C_XY read from the extracted cdac_pair and the hold and dnl benches on the extracted arrays.
-       This belongs to the drawn core, which is not built yet.
+     - C_XY read from the extracted cdac_pair: 0.005 fF from top plate to top plate and 0.09 fF
+       from VIN to each top plate. The hold and dnl benches run on the extracted arrays.
    * - R5
      - The period table let the array just prepared open its switch and the old array close again,
        so the fresh code never drove and VOUT was pulled 63 LSB towards the stale array.
      - high
      - Roles are named from s0. At s0 conv_ctrl toggles the array select, the old array's handover
        switch opens and then the prepared array's closes.
-     - function bench (the select toggles every period) and hold bench. In the full CI run the walking codes land within 0.52, 0.50 and 0.57 LSB of the line at tt, ss_cold and ff_hot.
+     - function bench (the select toggles every period) and hold bench. In the full CI run the walking codes land within 0.067, 0.093 and 0.076 LSB of the line at tt, ss_cold and ff_hot.
    * - R6
      - A break-before-make gap made before the level shifters is spoiled by their skew, several ns
        at ss_cold, so at code 0 the switches make before they break.
@@ -61,20 +61,20 @@ A finding whose run belongs to the drawn core says so.
      - One shifter carries the select, and handover_driver (a cross-coupled sg13_hv NOR pair on
        VDDH) lets one gate rise only once the other is below vin + Vt. Each gate and its dummies
        are driven from one hv inverter.
-     - hold bench, which prints the handover glitch at the buffer input. In the full CI run the switches break before they make at every corner. The buffer node still dips by up to 216 LSB for under a nanosecond in each gap, and the net step at the buffer input is 0.22, 0.14 and 0.27 LSB (0.51, 0.34 and 0.62 fC into 4 pF). A 20 kOhm input resistor keeps most of the dip from reaching VOUT through the input pair. The hold row is missed for the reason under R3.
+     - hold bench, which prints the handover glitch at the buffer input. In the full CI run the switches break before they make at every corner. The buffer node dips by up to 182 LSB for under 0.1 ns in each gap, and the net step at the buffer input is at most 0.071 LSB (R18). A 20 kOhm input resistor keeps most of the dip from reaching VOUT through the input pair.
    * - R7
      - Replica pairs driven with 37.5 mV sit on the tanh shoulder and lose 0.64 LSB of a full trim
        at -40 C, which takes the trimmed offset to 2.27 LSB.
      - medium
      - The trim divider step is 1/64 of the reference span (9.4 mV) and gm_in/gm_unit = 18.75.
-     - trim bench, which prints the step at -40 C, 27 C and 85 C with both supplies stepped. In the full CI run the step over 40 seeds at tt is 0.502 to 0.509 mV at -40 C, 0.501 to 0.507 mV at 27 C and 0.500 to 0.506 mV at 85 C, and no sample spreads by more than 2.2% over temperature and VDDH at any corner.
+     - trim bench, which prints the step at -40 C, 27 C and 85 C with both supplies stepped. In the full CI run the step over 40 seeds at tt is 0.502 to 0.507 mV at -40 C, 0.501 to 0.506 mV at 27 C and 0.500 to 0.505 mV at 85 C, and no sample spreads by more than 1.9% over temperature at any corner. The trim step is now read at VDDH 3.3 V only.
    * - R8
      - A full-scale step at ss_cold must settle within 1.5 us of the first handover, and that window
        ends on the idle array's reset, whose excursion reaches VOUT through C_XY.
      - medium
      - C_XY under 0.08% of C_total and the buffer-node memory under 0.9% (C_in under 36 fF).
-     - settle bench at ss_cold. In the full CI run it settles in 1.08 us. C_XY from the extracted cdac_pair belongs to the drawn
-       core, which is not built yet.
+     - settle bench at ss_cold, on the extracted arrays. In the full CI run it settles in 1.07 us,
+       and the extracted C_XY is under 0.1 fF.
    * - R9
      - The handover gap on the VDD side lets the buffer input float up to 10 ns with 19 mV across
        48 fF, about 3 LSB against a 0.15 LSB share.
@@ -88,14 +88,13 @@ A finding whose run belongs to the drawn core says so.
      - 14,400 CPU seconds in all, 3 CPU seconds per simulated microsecond measured on the first
        deck, four runs a trim sample with the supplies stepped inside a run, and production DNL
        from block runs.
-     - The measured rate and the CI wall time in the README. The whole circuit runs at 7.1 CPU seconds per simulated microsecond and the last full CI run took 41 minutes, both over the plan and stated as unmet in the README.
+     - The measured rate and the CI wall time in the README, and R22. CPU_SENTENCE
    * - R11
      - C_XY at 0.15% of C_total with the idle array's 63 LSB swing moves the output by 0.093 LSB,
        taking the hold sum to 0.54 LSB.
      - medium
      - C_XY under 0.08% of C_total.
-     - hold bench on the extracted arrays with C_XY from extraction. This belongs to the drawn core,
-       which is not built yet.
+     - hold bench on the extracted arrays, with C_XY under 0.1 fF from the extraction (R23).
    * - R12
      - The two codes of a boundary may be read on different arrays, and the A/B difference then
        adds up to 0.15 LSB, taking the DNL sum to 0.65 LSB.
@@ -103,13 +102,13 @@ A finding whose run belongs to the drawn core says so.
      - MSB-carry share cut to 0.05 LSB and A/B given 0.15 LSB. The dnl bench holds each code for
        four periods, so that it is read on both arrays, and prints each array and the cross-array
        figure.
-     - dnl bench. In the full CI run the cross-array DNL is 0.010, 0.004 and 0.023 LSB, and the two arrays differ by at most 0.20, 0.19 and 0.22 LSB at the same code, at tt, ss_cold and ff_hot.
+     - dnl bench. In the full CI run the cross-array DNL is 0.025, 0.064 and 0.095 LSB, and the two arrays differ by at most 0.056, 0.071 and 0.014 LSB at the same code, at tt, ss_cold and ff_hot (0.20 to 0.22 LSB in the first cut, see R18). The dnl bench now reads each pair of codes in five periods, each code on both arrays.
    * - R13
      - A trim divider on VDDH moves the trim step with the rail by 20%, so a full trim of 12.8 LSB
        changes by 1.3 LSB across 3.0 to 3.6 V.
      - medium
      - The trim divider runs from VREFH to VREFL, and its current is reported as the reference's.
-     - trim bench, whose supply steps move VDDH across its range. In the full CI run the trimmed offset stays within 1.72, 1.52 and 1.96 LSB over 40 seeds at tt, ss_cold and ff_hot.
+     - trim bench, whose supply steps move VDDH across its range. In the full CI run the trimmed offset stays within 0.94, 0.90 and 0.88 LSB over 40 seeds at tt, ss_cold and ff_hot.
 
 A second reading of the plan and the specification, with nothing simulated, added two cases.
 Both held for the plan and are fixed.
@@ -132,7 +131,7 @@ Both held for the plan and are fixed.
      - level_shifter is sized at VDD 1.08 V, VDDH 3.6 V, -40 C with slow NMOS against fast PMOS,
        where it flips both ways with about 0.2 V of VDD to spare (block runs of the cell).
      - The project's own row hold_crossed_supplies: the whole circuit holding codes 1023 and 0 at
-       ss_cold with VDDH raised to 3.6 V. In the full CI run it is 0.49 LSB.
+       ss_cold with VDDH raised to 3.6 V. In the full CI run it is 0.16 LSB (0.49 LSB in the first cut).
    * - C2
      - CODE was "sampled at the start of each period" and SYNC "high for the cycle in which CODE is
        sampled", which reads either as the edge entering s0 or the edge leaving it. A user who
@@ -169,13 +168,13 @@ the drawn cdac_pair.
      - TGs cut to 0.15 um a unit. conv_ctrl moves only the bits whose switch must change: at s1
        only the bits on hi leave it, so at array code 0 no bottom-plate switch moves at all.
      - hold bench, which prints the tap and VIN excursions beside VOUT for each code (extracted).
-       HOLD_R14
+       In the full CI run the worst excursion is 0.31, 0.22 and 0.42 LSB at tt, ss_cold and ff_hot (code 511), and 0.17 to 0.22 LSB at codes 0, 43, 981 and 1023.
    * - R15
      - At array code 0 only the hv reset switch moves, at s2 and s7, and its charge had no dummy.
      - high
      - A half-size hv dummy on the lo_x side of each reset switch, driven from the complement
        output of the same shifter.
-     - hold bench at code 512, which prints the s2 and s7 excursions apart (extracted). HOLD_R15
+     - hold bench at code 512, which prints the s2 and s7 excursions apart (extracted). In the full CI run the s2 and s7 excursions at VOUT are 0.033 and 0.034 LSB at tt and 0.044 LSB each at ff_hot.
    * - R16
      - A bit that is 1 makes four TG transitions a period, all on the taps under the active array.
      - high
@@ -184,15 +183,15 @@ the drawn cdac_pair.
        which flows from the lo tap and reaches the active array through the string. The string
        was halved to 2 kOhm (about 300 uA from the reference), which halves the taps' Thevenin
        resistance and with it every kick.
-     - hold bench at code 511 (extracted). HOLD_R16 The row stays in signoff/pending where it is
-       missed, with its attempts in doc/design_notes.rst.
+     - hold bench at code 511 (extracted). In the full CI run code 511 holds within 0.31, 0.21 and 0.42 LSB at tt, ss_cold and ff_hot, under the limit but with less than 20% margin at ff_hot; the attempts are in
+       doc/design_notes.rst.
    * - R17
      - The connect charge flows from the hi tap into the lo tap, and near the string ends one of
        them is stiff.
      - medium
      - Code 526 added to the hold bench beside 43 and 981; the connect time constant is that of
        the tree and the 0.15 um TGs.
-     - hold bench at codes 43, 526 and 981 (extracted). HOLD_R17
+     - hold bench at codes 43, 526 and 981 (extracted). In the full CI run codes 43, 526 and 981 hold within 0.17, 0.17 and 0.17 LSB at tt and 0.21, 0.22 and 0.22 LSB at ff_hot.
    * - R18
      - The two arrays differed by up to 0.22 LSB at one code, and the handover step was 0.27 LSB at
        ff_hot.
@@ -201,7 +200,7 @@ the drawn cdac_pair.
        switch, so the incoming switch's dummies released their charge onto the floating buffer
        node. The dummies now take their gate from an inverter on their own switch gate, one stage
        after it, so a closing switch meets its dummies' charge with its array already on VIN.
-     - hold bench, which prints the handover step for each direction (extracted). HOLD_R18
+     - hold bench, which prints the handover step for each direction (extracted). In the full CI run the step is 0.056 and 0.009 LSB (to a, to b) at tt, 0.071 and 0.012 LSB at ss_cold and 0.017 and 0.010 LSB at ff_hot, and the dnl bench finds the arrays within 0.056, 0.071 and 0.014 LSB of each other at the same code.
    * - R19
      - The buffer's output NMOS (6/1 um) left saturation at VOUT 0.25 V (Vdsat 0.31 V at tt,
        0.40 V at ff_hot), cutting the loop gain at ff_hot from 95 to 77 dB.
@@ -210,7 +209,7 @@ the drawn cdac_pair.
        the compensation resistor (4.3 kOhm) resized to keep every device in saturation. At
        VOUT 0.25 V the output device keeps 59 mV over Vdsat at ff_hot (operating points of the
        buffer block), and the loop gain there is 96.7 dB.
-     - stability bench at every corner (phase margin PM_TT, PM_SS and PM_FF deg in the full CI
+     - stability bench at every corner (phase margin 70.5, 71.8 and 68.0 deg in the full CI
        run) and the function bench at code 0.
    * - R20
      - The bias started only on a ramp: with VDDH up, its zero-current state was stable.
@@ -218,23 +217,25 @@ the drawn cdac_pair.
      - A level-sensing start-up leg (0.46 uA sensing PMOS) that pulls VBP down while VBN is low
        and is cut off by VBN once the bias runs.
      - startup bench: a 1 us ramp of the whole circuit, a 1 ms ramp and a stopped bias on a
-       steady supply, at every corner. START_FIGURES
+       steady supply, at every corner. In the full CI run the worst start is 1.11, 1.10 and 1.01 us at tt, ss_cold and ff_hot, and the planted fault (the start-up pull-down on VBN) fails the row at every corner.
    * - R21
      - The trimmed offset drifted by about 1.5 LSB over supply and temperature at ff_hot.
      - medium
      - The buffer's folding stack was resized for R19 (sinks 160/4 um with 2.25 kOhm). The trim
        bench now also reads the 27 C supply steps after the trim.
-     - trim bench, 40 seeds at every corner. TRIM_FIGURES
+     - trim bench, 40 seeds at every corner. In the full CI run the worst trimmed offset is 0.94, 0.90 and 0.88 LSB at tt, ss_cold and ff_hot. Most of the 1.5 LSB drift of the first cut was a fault of the bench: it read an array that held its charge through a supply step (doc/design_notes.rst).
    * - R22
      - CI's CPU time could not hold: about 330 CPU minutes, and the dnl bench passed the 30-minute
        limit of one run.
      - high
      - Each bench budgeted from its measured rate: the dnl pairs are read in five periods instead
-       of eight, the trim and production runs use the output path with the chip's rail
-       decoupling, reltol 1e-3 and 10 ns steps, production runs the output path instead of the
-       whole circuit, and KLU solves the transient decks. `set xtrtol=7` was measured and
-       dropped, because with it some whole-circuit runs stopped on a time step too small.
-     - CI prints its CPU time; the README gives the last figure. CPU_FIGURES
+       of eight and the carries of segments 0 and 15 moved to cdac_pair alone; the hold bench runs
+       as two benches of four codes, so no run of the whole circuit passes 106 us; the trim and
+       production runs use the output path from its operating point, reltol 1e-3 with trtol 1 and
+       10 ns steps, and read from the first period; the trim step is read at nominal VDDH only;
+       KLU solves the transient decks. `set xtrtol=7` was measured and dropped, because with it
+       (and with reltol 5e-4 as well) some whole-circuit runs stopped on a time step too small.
+     - CI prints its CPU time; the README gives the last figure. CPU_SENTENCE
    * - R23
      - The active output leans towards the next code through C_XY: 0.38 LSB at code 512 read while
        the idle array takes 1023, with 3 fF estimated.
@@ -243,7 +244,7 @@ the drawn cdac_pair.
        0.005 fF from top plate to top plate and 0.09 fF from VIN to each top plate, about 0.002% of
        C_total, and no coupling from either array's bottom plates to the other's top plate.
      - settle bench, which prints the shift while the idle array takes a full-scale code
-       (extracted). LEAN_FIGURES
+       (extracted). In the full CI run the shift is 0.10 LSB at ss_cold, against 0.77 LSB expected with the schematic's 3 fF.
    * - R24
      - A co-simulation that froze mid-run passed the hold row.
      - high

@@ -15,7 +15,7 @@ IDEAL_MIDSCALE = 0.25 + MIDSCALE * LSB
 CLOCK_PERIOD = 62.5e-9
 PERIOD = 16 * CLOCK_PERIOD
 TRIM_STEP = 0.5e-3
-START = 1.2e-6
+START = 0.6e-6
 NOMINAL = (1.2, 3.3)
 # both rails at their minimum, then both at their maximum: the offset falls as either rail rises, so
 # the crossed pairs lie between these two (a seed at ff_hot, 85 C: -0.4 LSB for VDDH 3.0 to 3.6 V
@@ -73,7 +73,7 @@ def finish(folder, name, lines, samples, end, max_step):
     """Close a mid-scale deck with its transient and sampling measures, and write it."""
     # trtol 1 as in the whole circuit, where ngspice sets it for the co-simulation; at the default 7
     # a run at VDD 1.08 V, VDDH 3.6 V stopped on a time step too small a few ns after a handover
-    lines += [".option klu trtol=1", f".tran {max_step} {end:.9g} uic",
+    lines += [".option klu trtol=1", f".tran {max_step} {end:.9g}",
               *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)), ".end"]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -151,14 +151,12 @@ def path_deck(name, temperature, trim, supplies, both_arrays=True):
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    # the array that drives the first period was released while the bias was still starting, and
-    # the second period still holds its memory through the buffer's input capacitance (0.4 mV at
-    # -40 C), so the first pair is read in the third period, and in the fourth where both arrays
-    # are wanted
+    # the run starts from its operating point, with the bias running and both arrays in reset, and
+    # the array that drives the first period is released at s7 of the period before
     start = START
-    end = start + (4 if both_arrays else 3) * PERIOD
+    end = start + (2 if both_arrays else 1) * PERIOD
     samples = [end - PERIOD - 5e-9, end - 5e-9] if both_arrays else [end - 5e-9]
-    vdd_points, vddh_points = [(0, 0), (100e-9, supplies[0][0])], [(0, 0), (100e-9, supplies[0][1])]
+    vdd_points, vddh_points = [(0, supplies[0][0])], [(0, supplies[0][1])]
     # a supply step ramps over 100 ns just after a handover and before the idle array's reset, so
     # that array takes its charge at the new supplies and is read at the end of the period that it
     # drives. The array held through the step is not read: the step reaches its floating top plate
@@ -177,9 +175,6 @@ def path_deck(name, temperature, trim, supplies, both_arrays=True):
         if points[-1][1] != level:
             points += [(time, points[-1][1]), (time + 1e-9, level)]
 
-    # both arrays stay reset through the bias start-up and are released together at s7 of the
-    # period before the first; the first period's reading on array b still sits 0.4 mV low at tt,
-    # so the first supply pair is read in the two periods after it
     step(reset_a, start - 9 * CLOCK_PERIOD, 0)
     step(reset_b, start - 9 * CLOCK_PERIOD, 0)
     periods = round((end - start) / PERIOD)
