@@ -74,10 +74,13 @@ wrdata bias_ramp_1us.txt supply drop
 
 * bias block, 1 ms ramp
 * every case keeps the sparse solver: with KLU the time step collapsed on the decoupled VDD at
-* ss_cold, in the block runs and, with the start-up fault planted, in the whole circuit
+* ss_cold, in the block runs and, with the start-up fault planted, in the whole circuit. The block
+* runs take trtol 1, as the whole circuit does: at the default 7 the 1 ms ramp stopped on a time
+* step too small at VDD 1.08 V, VDDH 3.6 V, -40 C
 alterparam startcase=1
 reset
 option sparse
+option trtol=1
 save v(vddh) v(xbias.nbias)
 tran 1u 1.01m uic
 let drop = v(vddh) - v(xbias.nbias)
@@ -90,6 +93,7 @@ wrdata bias_ramp_1ms.txt supply drop
 alterparam startcase=2
 reset
 option sparse
+option trtol=1
 option itl1=1000
 save v(vddh) v(xbias.nbias)
 tran 10n 10u

@@ -36,8 +36,8 @@ A finding whose run belongs to the drawn core says so.
      - The idle array's reset and connect kick the shared taps. At code 43 the dip at VOUT is about
        0.36 LSB with a 16 kOhm string.
      - high
-     - ref_string is about 4 kOhm in all, so R_unit * C_total is under 1 ns and the kick ends long
-       before the buffer follows. The trim pairs take their gate step from a divider of their own.
+     - ref_string was about 4 kOhm in all, so R_unit * C_total is under 1 ns and the kick ends long
+       before the buffer follows; it is now 2 kOhm (R16). The trim pairs take their gate step from a divider of their own.
      - hold benches at codes 0, 43, 511, 512, 526, 544, 981 and 1023. The first cut missed the row (1.22, 0.69 and 1.87 LSB at tt, ss_cold and ff_hot), because the trees' on resistance, not the string's, sets the length of the kick. After the changes under R14 to R18 and a 2 kOhm string the full CI run holds within 0.31, 0.22 and 0.42 LSB, on the extracted arrays.
    * - R4
      - The interleaved arrays' top-plate straps run side by side, and 60 fF between them moves the
@@ -88,7 +88,7 @@ A finding whose run belongs to the drawn core says so.
      - 14,400 CPU seconds in all, 3 CPU seconds per simulated microsecond measured on the first
        deck, four runs a trim sample with the supplies stepped inside a run, and production DNL
        from block runs.
-     - The measured rate and the CI wall time in the README, and R22. CPU_SENTENCE
+     - The measured rate and the CI wall time in the README, and R22. In the last full CI run CI took 167 CPU minutes and 29 minutes on 8 cores, over the 150 CPU minutes budgeted, at 6.4 CPU seconds per simulated microsecond of the whole circuit; the README says what is left.
    * - R11
      - C_XY at 0.15% of C_total with the idle array's 63 LSB swing moves the output by 0.093 LSB,
        taking the hold sum to 0.54 LSB.
@@ -235,7 +235,7 @@ the drawn cdac_pair.
        10 ns steps, and read from the first period; the trim step is read at nominal VDDH only;
        KLU solves the transient decks. `set xtrtol=7` was measured and dropped, because with it
        (and with reltol 5e-4 as well) some whole-circuit runs stopped on a time step too small.
-     - CI prints its CPU time; the README gives the last figure. CPU_SENTENCE
+     - CI prints its CPU time; the README gives the last figure. The last full CI run took 167 CPU minutes, against 150 budgeted (R22).
    * - R23
      - The active output leans towards the next code through C_XY: 0.38 LSB at code 512 read while
        the idle array takes 1023, with 3 fF estimated.

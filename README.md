@@ -34,30 +34,43 @@ drawn in Magic (doc/figures/cdac_pair_layout.png), and every bench runs the netl
 it; the other blocks are schematics with junction areas and estimated wire loads.
 
 All figures are from the last full CI run (`bash .ci/run` on a fresh clone with an empty HOME,
-which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). RESULT_LINE
+which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Its last lines were SIGNOFF OPEN for bacorda, where every failure is on the list in
+signoff/pending, and SIGNOFF PASS for cdac_pair.
 
 | row | figure | limit | tt / ss_cold / ff_hot |
 |---|---|---|---|
-| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | FUNCTION |
-| dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | DNL |
-| dnl_carry (cdac_pair alone) | worst DNL at the carries of segments 0, 7 and 15, each array | within 0.5 LSB | CARRY |
-| settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | SETTLE at ss_cold |
-| hold | excursion over ten periods, handovers included, at eight codes | within 0.5 LSB | HOLD |
-| phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | PM |
-| startup | bias within 5% after a 1 us ramp, a 1 ms ramp and a stopped bias | at most 5 us | START |
-| offset_trimmed | worst of 40 seeds, 27 C, -40 C and 85 C, both rails at minimum and maximum | within 2 LSB | TRIMMED |
-| offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | SIGMA |
-| production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | PRODUCTION at ss_cold |
-| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | SUPPLY at tt |
-| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | CROSSED |
+| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | 0.067 / 0.093 / 0.076 LSB |
+| dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | 0.023 / 0.063 / 0.096 LSB |
+| dnl_carry (cdac_pair alone) | worst DNL at the carries of segments 0, 7 and 15, each array | within 0.5 LSB | 0.020 / 0.018 / 0.022 LSB |
+| settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | 1.07 us at ss_cold |
+| hold | excursion over ten periods, handovers included, at eight codes | within 0.5 LSB | 0.31 / 0.22 / 0.42 LSB |
+| phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | 70.5 / 71.8 / 68.0 deg |
+| startup | bias within 5% after a 1 us ramp, a 1 ms ramp and a stopped bias | at most 5 us | 1.11 / 1.11 / 1.01 us (see below) |
+| offset_trimmed | worst of 40 seeds, 27 C, -40 C and 85 C, both rails at minimum and maximum | within 2 LSB | 0.95 / 0.90 / 0.82 LSB |
+| offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | 2.30 / 2.28 / 2.33 LSB, missed |
+| production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | 1.00 at ss_cold |
+| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | 144.5 uA at tt |
+| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | 0.16 LSB |
 
-HOLD_NOTE The model, INL, logic bench, reset test and flow rows are not built yet and are listed
-in signoff/pending, as is the stretch row for untrimmed offset sigma, which is missed. The
-references supply REFERENCE at tt (the 2 kOhm string and the trim divider), reported apart from the rails.
+The hold row is met at every corner, with less than the 20% margin aimed at at ff_hot, where
+code 511 reads 0.42 LSB (doc/design_notes.rst, kick of the idle array). The stretch row for
+untrimmed offset sigma is missed and gates nothing. The model, INL, logic bench, reset test and
+flow rows are not built yet and are listed in signoff/pending. The
+references supply 313.3 uA at tt (the 2 kOhm string and the trim divider), reported apart from the rails.
 The datasheet (doc/datasheet.md) gives more figures and the plots, and doc/crossings.md the
 blocks' shortest benches at the crossings of the supply, temperature and process ranges.
 
-CPU_PARAGRAPH
+The whole-circuit transient runs at 6.4 CPU seconds per simulated microsecond (the function deck
+of the last full CI run, run again alone at tt with a few other runs on the machine: 279 s for
+43.5 us). The last full CI run took 28 minutes 55 seconds on this 8-core machine and 167 CPU
+minutes in all, as .ci/run prints them with bash's `times`, against the 150 CPU minutes budgeted;
+on a 2-core machine that comes to about 85 minutes. By the measured rates the whole-circuit
+benches take about 90 of those minutes and the trim search (120 samples, four runs of the output
+path each) about 60. The budget is not met: ngspice forces trtol to 1 when the co-simulation is in
+the deck, and `set xtrtol=7`, which would save about a sixth, made whole-circuit runs stop on a
+time step too small a few ns after a handover, alone and with reltol 5e-4 (doc/design_notes.rst,
+rails without decoupling). The longest run, dnl at one corner (97.5 us), took 15 minutes among
+eight parallel jobs; at the rate above it takes about 10.5 minutes alone.
 
 ## Ports
 

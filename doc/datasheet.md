@@ -32,23 +32,26 @@ and ff_hot (ff, 1.32 V, 3.6 V, 85 C, passives bcs).
 | boundary and carry DNL, worst array (whole circuit) | 0.023 LSB | 0.063 LSB | 0.096 LSB | 0.5 LSB |
 | boundary DNL across arrays | 0.025 LSB | 0.064 LSB | 0.095 LSB | |
 | difference between arrays at one code | 0.056 LSB | 0.071 LSB | 0.014 LSB | |
-| carry DNL of cdac_pair alone, segments 0, 7 and 15 | 0.018 LSB | 0.020 LSB | 0.022 LSB | 0.5 LSB |
+| carry DNL of cdac_pair alone, segments 0, 7 and 15 | 0.020 LSB | 0.018 LSB | 0.022 LSB | 0.5 LSB |
 | full-scale settling from the first handover | | 1.07 us | | 1.5 us |
 | shift of the held output while the idle array takes a full-scale code | | 0.10 LSB | | |
 | hold excursion over ten periods, worst code | 0.31 LSB | 0.22 LSB | 0.42 LSB | 0.5 LSB |
-| hold excursion at code 511 | 0.31 LSB | 0.21 LSB | 0.42 LSB | |
-| hold excursion at codes 0, 43, 981 and 1023, worst | 0.17 LSB | 0.14 LSB | 0.22 LSB | 0.5 LSB |
+| hold excursion at code 511 | 0.31 LSB | 0.20 LSB | 0.42 LSB | |
+| hold excursion at codes 0, 43, 981 and 1023, worst | 0.23 LSB | 0.22 LSB | 0.22 LSB | 0.5 LSB |
 | hold excursion at code 512 after the idle array's s2 and s7 edges | 0.033, 0.034 LSB | 0.023, 0.024 LSB | 0.044, 0.044 LSB | |
-| step at the buffer input per handover, to a and to b | 0.056, 0.009 LSB | 0.071, 0.012 LSB | 0.017, 0.010 LSB | |
+| step at the buffer input per handover, to a and to b | 0.057, 0.007 LSB | 0.071, 0.011 LSB | 0.016, 0.017 LSB | |
 | hold at VDD 1.08 V, VDDH 3.6 V, -40 C (ss) | | 0.16 LSB | | 0.5 LSB |
 | buffer phase margin, VIN 0.25 to 0.85 V | 70.5 deg | 71.8 deg | 68.0 deg | 60 deg |
 | buffer unity-gain frequency | 5.0 MHz | 4.3 MHz | 5.9 MHz | |
-| bias start-up: 1 us ramp, 1 ms ramp, stopped bias | 0.90, 0, 1.11 us | 1.05, 0, 1.10 us | 0.71, 0, 1.01 us | 5 us |
-| current from VDD and VDDH at 1 MS/s | SUPPLY_CURRENT | | | 310 uA |
-| current from the references (string and trim divider) | REFERENCE_CURRENT | | | |
+| bias start-up: 1 us ramp, 1 ms ramp, stopped bias | 0.90, 0, 1.11 us | 1.05, 0, 1.11 us | 0.71, 0, 1.01 us | 5 us |
+| current from VDD and VDDH at 1 MS/s | 144.5 uA | | | 310 uA |
+| current from the references (string and trim divider) | 313.3 uA | | | |
 
 The VDD current does not include conv_ctrl, which runs in d_cosim. A start-up figure of 0 means
-that the bias was running by the time VDDH reached 3.0 V. The hold row is set at code 511, where
+that the bias was running by the time VDDH reached 3.0 V. The start-up figures come from
+`signoff sim signoff/bacorda.toml startup` run after the full CI run, once the bench's block runs
+took trtol 1 (at the default a 1 ms ramp at VDD 1.08 V, VDDH 3.6 V, -40 C stopped on a time step
+too small); the full CI run gave the same figures but 1.10 us for the stopped bias at ss_cold. The hold row is set at code 511, where
 the idle array's own parasitics move by a segment at its reset and the charge reaches the taps
 that the active array shares, and at every code by what is left of the handover
 (doc/design_notes.rst, kick of the idle array).
@@ -64,15 +67,15 @@ the bias, buffer and trim block at +15 and -15 steps, at each temperature, in th
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| untrimmed offset, range | -6.02 to 5.33 LSB | -5.89 to 5.34 LSB | -6.18 to 5.33 LSB | |
-| untrimmed offset, sigma | SIGMA_TT | SIGMA_SS | 2.33 LSB | 2 LSB (stretch, missed) |
-| trimmed offset, worst over temperature and supply | 0.94 LSB | 0.90 LSB | 0.88 LSB | 2 LSB |
+| untrimmed offset, range | -6.02 to 5.34 LSB | -5.88 to 5.36 LSB | -6.19 to 5.32 LSB | |
+| untrimmed offset, sigma | 2.30 LSB | 2.28 LSB | 2.33 LSB | 2 LSB (stretch, missed) |
+| trimmed offset, worst over temperature and supply | 0.95 LSB | 0.90 LSB | 0.82 LSB | 2 LSB |
 | trim step at 27 C | 0.501 to 0.506 mV | 0.499 to 0.504 mV | 0.503 to 0.508 mV | |
 | trim step at -40 C | 0.502 to 0.507 mV | 0.500 to 0.506 mV | 0.504 to 0.509 mV | |
 | trim step at 85 C | 0.500 to 0.505 mV | 0.498 to 0.503 mV | 0.502 to 0.506 mV | |
 
-The production trim at ss_cold passed all 40 seeds: trimmed offset at most 0.45 LSB, handover
-step at most 0.10 LSB, and boundary DNL from block runs of the string and both arrays at most
+The production trim at ss_cold passed all 40 seeds: trimmed offset at most 0.43 LSB, handover
+step at most 0.08 LSB, and boundary DNL from block runs of the string and both arrays at most
 0.065 LSB. No seed was out of the trim range.
 
 ## Drawn core
