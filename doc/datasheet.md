@@ -84,8 +84,11 @@ cdac_pair is 199.9 um by 157.3 um (31,436 um2). Each array's 64 units sit in two
 A, B, B, A arrangement, symmetric under a half turn, inside a ring of dummy units, with grounded
 dummy columns and TopMetal1 shields between the blocks. The extraction gives 43.1 and 43.5 fF of
 wiring on the two top plates, 0.005 fF between them and 0.09 fF from VIN to each. It passes the
-kit's DRC and matches its schematic in LVS, and the project's script measures LU.b (worst distance
-to a substrate tie 8.9 um) and finds no wide-metal spacing violation.
+kit's DRC and matches its schematic in LVS, and the project's script (`make rules`) measures LU.b
+(worst distance to a substrate tie 8.9 um) and finds no wide-metal spacing violation. The script
+checks every point of an N+ area, where the kit's deck fails only an area lying wholly beyond
+20 um, and it checks the space between two wide lines, which the kit's deck passed at 0.23 um on
+Metal2 in the script's own test layouts.
 
 ![cdac_pair in Magic](figures/cdac_pair_layout.png)
 
