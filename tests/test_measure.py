@@ -563,3 +563,34 @@ def test_carry_post_fails_on_a_missing_or_garbled_record(tmp_path):
     assert post.main(["post", "carry", str(tmp_path)]) == 1
     (tmp_path / "wave.txt").write_text("0 0.5 0 0\n1e-9 nonsense 0 0\n")
     assert post.main(["post", "carry", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("spike_code, other_code", [(511, 544), (544, 511)])
+def test_hold_post_worst_code_in_either_order(tmp_path, capsys, spike_code, other_code):
+    def value(code, previous, index, into):
+        if 10e-9 <= into < 14e-9:
+            return ideal(code) + {spike_code: 0.7 * LSB, other_code: 0.2 * LSB}.get(code, 0.0)
+        return ideal(code)
+
+    synthetic_record(tmp_path, "hold", value, steady_taps)
+    post.hold(tmp_path)
+    found = printed(capsys)
+    assert found[f"code_{spike_code:04d}_deviation_lsb"] == pytest.approx(0.7, abs=0.02)
+    assert found[f"code_{other_code:04d}_deviation_lsb"] == pytest.approx(0.2, abs=0.02)
+    assert found["deviation_lsb"] == pytest.approx(0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("into_a, into_b", [(0.3, 0.1), (0.1, 0.3)])
+def test_hold_post_handover_step_for_each_direction(tmp_path, capsys, into_a, into_b):
+    # each handover moves the buffer node by its own amount, which drifts back later in the period,
+    # so the step into a and into b differ
+    def value(code, previous, index, into):
+        step = into_a if index % 2 else into_b
+        return ideal(code) + step * LSB * min(1.0, max(0.0, (0.6e-6 - into) / 0.4e-6))
+
+    synthetic_record(tmp_path, "hold", value, steady_taps)
+    post.hold(tmp_path)
+    found = printed(capsys)
+    assert found["handover_step_to_a_lsb"] == pytest.approx(into_a, abs=0.03)
+    assert found["handover_step_to_b_lsb"] == pytest.approx(into_b, abs=0.03)
+    assert found["handover_step_lsb"] == pytest.approx(max(into_a, into_b), abs=0.03)
