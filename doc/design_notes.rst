@@ -140,7 +140,10 @@ Simulation rate
   at tt agreed with reltol 1e-4 within 0.001 LSB at every code, in half the time). The rate is
   now 7.1 CPU seconds per simulated microsecond, still over the 3 seconds of the plan. About
   half of the time steps are the restarts after the two clock edges of every 62.5 ns state, and
-  each iteration evaluates about 600 PSP transistors.
+  each iteration evaluates about 600 PSP transistors. With KLU as the solver the function deck of
+  the last full CI run takes 6.4 CPU seconds per simulated microsecond, run alone at tt; a
+  maximum step of 20 or 40 ns in place of 10 ns changed neither the time points nor the time,
+  since the truncation error at trtol 1 sets the step.
 
 Co-simulation port width
   ngspice's Icarus bridge keeps each Verilog port in one 32-bit word, and a 36-bit output port
