@@ -142,7 +142,7 @@ Simulation rate
   half of the time steps are the restarts after the two clock edges of every 62.5 ns state, and
   each iteration evaluates about 600 PSP transistors. With KLU as the solver the function deck of
   the last full CI run takes 6.4 CPU seconds per simulated microsecond, run alone at tt; a
-  maximum step of 20 or 40 ns in place of 10 ns changed neither the time points nor the time,
+  maximum step of 20 or 40 ns in place of 10 ns cut the time points by 1% and the time by 4% at most,
   since the truncation error at trtol 1 sets the step.
 
 Co-simulation port width
