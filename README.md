@@ -34,8 +34,11 @@ drawn in Magic (doc/figures/cdac_pair_layout.png), and every bench runs the netl
 it; the other blocks are schematics with junction areas and estimated wire loads.
 
 All figures are from the last full CI run (`bash .ci/run` on a fresh clone with an empty HOME,
-which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Its last lines were SIGNOFF OPEN for bacorda, where every failure is on the list in
-signoff/pending, and SIGNOFF PASS for cdac_pair.
+which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml), but start-up. Its
+last lines were SIGNOFF OPEN for bacorda, where every failure is on the list in signoff/pending,
+and SIGNOFF PASS for cdac_pair. The start-up figures come from `signoff sim signoff/bacorda.toml
+startup` after that run, once the bench's block runs took trtol 1; the CI run gave the same but
+1.10 us at ss_cold.
 
 | row | figure | limit | tt / ss_cold / ff_hot |
 |---|---|---|---|
@@ -43,9 +46,9 @@ signoff/pending, and SIGNOFF PASS for cdac_pair.
 | dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | 0.023 / 0.063 / 0.096 LSB |
 | dnl_carry (cdac_pair alone) | worst DNL at the carries of segments 0, 7 and 15, each array | within 0.5 LSB | 0.020 / 0.018 / 0.022 LSB |
 | settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | 1.07 us at ss_cold |
-| hold | excursion over ten periods, handovers included, at eight codes | within 0.5 LSB | 0.31 / 0.22 / 0.42 LSB |
+| hold, hold_string_ends (project row) | excursion over ten periods, handovers included: 511, 512, 526, 544, and 0, 43, 981, 1023 | within 0.5 LSB | 0.31 / 0.22 / 0.42 LSB |
 | phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | 70.5 / 71.8 / 68.0 deg |
-| startup | bias within 5% after a 1 us ramp, a 1 ms ramp and a stopped bias | at most 5 us | 1.11 / 1.11 / 1.01 us (see below) |
+| startup | bias within 5% after a 1 us ramp, a 1 ms ramp and a stopped bias | at most 5 us | 1.11 / 1.11 / 1.01 us |
 | offset_trimmed | worst of 40 seeds, 27 C, -40 C and 85 C, both rails at minimum and maximum | within 2 LSB | 0.95 / 0.90 / 0.82 LSB |
 | offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | 2.30 / 2.28 / 2.33 LSB, missed |
 | production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | 1.00 at ss_cold |
@@ -55,9 +58,8 @@ signoff/pending, and SIGNOFF PASS for cdac_pair.
 The hold row is met at every corner, with less than the 20% margin aimed at at ff_hot, where
 code 511 reads 0.42 LSB (doc/design_notes.rst, kick of the idle array). The stretch row for
 untrimmed offset sigma is missed and gates nothing. The model, INL, logic bench, reset test and
-flow rows are not built yet and are listed in signoff/pending. The
-references supply 313.3 uA at tt (the 2 kOhm string and the trim divider), reported apart from the rails.
-The datasheet (doc/datasheet.md) gives more figures and the plots, and doc/crossings.md the
+flow rows are not built yet and are listed in signoff/pending. The references supply 313.3 uA at
+tt (the 2 kOhm string and the trim divider), reported apart from the rails. The datasheet (doc/datasheet.md) gives more figures and the plots, and doc/crossings.md the
 blocks' shortest benches at the crossings of the supply, temperature and process ranges.
 
 The whole-circuit transient runs at 6.4 CPU seconds per simulated microsecond (the function deck
