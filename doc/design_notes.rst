@@ -185,6 +185,17 @@ Rails without decoupling
   on one function run, the function and hold runs at tt stopped the same way. The decoupling
   stays, since a hard macro never sees a bare source.
 
+KLU outside the whole-circuit transients
+  With KLU set in the global options the stability bench found no unity-gain crossing at
+  ss_cold and ff_hot: its operating point at ss_cold put the feedback node at 0.017 V against an
+  output of 3.0 V across the loop's break inductor. KLU is now set in the transient decks alone.
+  In the start-up bench's block runs KLU lost the held operating point of the stopped bias and
+  the time step on the decoupled VDD at ss_cold, and with the start-up fault planted the whole
+  circuit's 1 us ramp stopped on a time step too small at ss_cold, which signoff counts as no
+  catch; that bench keeps the sparse solver. Its 1 ms ramp then stopped on a time step too small
+  at 229 us at VDD 1.08 V, VDDH 3.6 V, -40 C (a crossing, in `make crossings`); its block runs now
+  take trtol 1, as the whole circuit does, and give 1.08 us there.
+
 Benches over the limit of one run
   The first cut held each of 50 codes for four periods, 204 us of the whole circuit a corner,
   about 23 minutes when idle against signoff's 30-minute limit for one run, and loaded machines

@@ -44,4 +44,7 @@ for side, y, select, other in (("A", -300, "SEL", "HO_B"), ("B", 300, "SELN", "H
 
     sheet.wire_load(f"CG{side}", gate, 1, "local Metal1, about 10 um", at=(3800, y - 60))
     sheet.wire_load(f"CM{side}", middle, 0.5, "stack node, diffusion and 5 um of Metal1", at=(3800, y + 60))
+    sheet.wire_load(f"CN{side}", inner, 1, "local Metal1 to MP2 and MN2, about 10 um", at=(4200, y - 60))
+    sheet.wire_load(f"CH{side}", on_bar, 2, "HON to the two dummies in cdac_pair, about 20 um", at=(4200, y + 60))
+    sheet.wire_load(f"CS{side}", on, 2, "HO to the switch in cdac_pair and the other NOR, about 20 um", at=(4600, y - 60))
 sheet.write()
