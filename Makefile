@@ -9,14 +9,14 @@ NETLISTS = $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists rtl clean
 
-all: netlists rtl layout
+all: netlists rtl layout benches
 
 netlists: $(NETLISTS)
 
 cells/cdac_pair.sch: tools/gen_cdac_pair.py
 	$(PYTHON) tools/gen_cdac_pair.py > $@
 
-SCRIPTED_CELLS = ref_string switch_tree level_shifter handover_driver buffer bias_betamult trim_idac
+SCRIPTED_CELLS = ref_string switch_tree trim_idac
 $(SCRIPTED_CELLS:%=cells/%.sch): cells/%.sch: tools/schematics/%.py tools/schematics/xschem.py
 	$(PYTHON) tools/schematics/$*.py > $@
 
@@ -31,6 +31,14 @@ rtl: build/rtl/conv_ctrl.vvp
 build/rtl/conv_ctrl.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# the replayed benches carry conv_ctrl's lines from its RTL, so they are built with it
+REPLAYED = dnl settle hold hold_ends crossed supply
+.PHONY: benches
+benches: $(REPLAYED:%=build/benches/%.sp)
+
+$(REPLAYED:%=build/benches/%.sp) &: tools/gen_benches.py tools/logic_trace.py rtl/conv_ctrl.sv
+	$(PYTHON) tools/gen_benches.py build/benches
 
 clean:
 	rm -rf build
@@ -80,4 +88,9 @@ RUNS = build/signoff/bacorda/spec
 .PHONY: figures
 figures:
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
-	$(PYTHON) tools/plot_figures.py $(RUNS)/function/tt tt $(RUNS)/settle/ss_cold ss_cold $(RUNS)/hold/tt tt
+	$(PYTHON) tools/plot_figures.py $(RUNS)
+
+# conv_ctrl through the kit's stock OpenROAD flow, each run in its own folder under build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py

@@ -23,6 +23,18 @@ aout [d_hb5 d_hb4 d_hb3 d_hb2 d_hb1 d_hb0 d_lb5 d_lb4 d_lb3 d_lb2 d_lb1 d_lb0
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p
 .model conv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"] delay=50p
 
+xcore VDD VDDH VSS VREFH VREFL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SYNC VOUT
++ hb5 hb4 hb3 hb2 hb1 hb0 lb5 lb4 lb3 lb2 lb1 lb0
++ ha5 ha4 ha3 ha2 ha1 ha0 la5 la4 la3 la2 la1 la0
++ sb3 sb2 sb1 sb0 sa3 sa2 sa1 sa0 rstb_q rsta_q sel_q sync_q bacorda_core
+.ends bacorda
+
+* everything that the logic drives; the replayed benches drive its logic lines from conv_ctrl's RTL run
+.subckt bacorda_core VDD VDDH VSS VREFH VREFL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SYNC VOUT
++ hb5 hb4 hb3 hb2 hb1 hb0 lb5 lb4 lb3 lb2 lb1 lb0
++ ha5 ha4 ha3 ha2 ha1 ha0 la5 la4 la3 la2 la1 la0
++ sb3 sb2 sb1 sb0 sa3 sa2 sa1 sa0 rstb_q rsta_q sel_q sync_q
+
 * sync output
 xsyncbuf SYNC sync_q VDD VSS sg13g2_buf_1
 
@@ -132,4 +144,4 @@ xlst2 TRIM2 tr2 trn2 VDD VDDH VSS level_shifter
 xlst3 TRIM3 tr3 trn3 VDD VDDH VSS level_shifter
 xlst4 TRIM4 tr4 trn4 VDD VDDH VSS level_shifter
 xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 VREFH VREFL fp fn vbp VDDH VSS trim_idac
-.ends bacorda
+.ends bacorda_core

@@ -44,6 +44,7 @@ foreach level 0.25 0.55 0.85
   meas ac unity when loop_db=0 fall=1
   meas ac phase_at_unity find loop_phase at=unity
   let margins[index] = 180 + phase_at_unity
+  wrdata loop_{$level}.txt loop_db loop_phase
   let crossings[index] = unity
   let index = index + 1
 end

@@ -65,9 +65,9 @@ cload vout 0 2p
 set num_threads=1
 * whole circuit, 1 us ramp; 7 us keeps 6 us of record after the supply is up, and a bias that is not
 * running by then reads as the whole record
-save v(vddh) v(xdut.xbias.nbias)
+save v(vddh) v(xdut.xcore.xbias.nbias)
 tran 10n 7u uic
-let drop = v(vddh) - v(xdut.xbias.nbias)
+let drop = v(vddh) - v(xdut.xcore.xbias.nbias)
 let supply = v(vddh)
 linearize supply drop
 wrdata bias_ramp_1us.txt supply drop

@@ -287,5 +287,66 @@ Supply steps read on an array that held through them
 Trim step the same at every temperature
   The first trim-step run changed the temperature with an option inside one control block after
   a .temp card, and ngspice kept the card's 27 C, so the three steps came out equal to six digits.
-  Each temperature now has its own deck with its own .temp, and the measurement fails unless
-  the log shows the run at that temperature.
+  Each temperature then had its own deck. The three temperatures are back in one deck, with
+  ``option temp`` before each operating point and the trim sign changed by ``alter`` rather than a
+  parameter and ``reset``: run against the three separate decks of the same sample (tt, sample
+  1) it gave the same outputs to eleven digits and steps of 0.502, 0.501 and 0.500 mV at -40, 27
+  and 85 C. The measurement fails unless the log shows two operating points at each temperature
+  in that order.
+
+Model and logic
+---------------
+
+Model low by a third of an LSB at the bottom of the string
+  The first model bench at tt read the model 0.34 LSB below the transistors at code 63 and
+  0.12 LSB above them at code 960, a gain error of about 0.05%. The taps came from the string
+  alone, while in the macro the trim divider also hangs on VREFH and VREFL and draws its current
+  through the references' 10 Ohm, which pulls each end about 0.1 mV towards mid-scale. The taps
+  now come from the string with bias, buffer and trim in place, and the worst error fell to
+  0.17 LSB (model bench, tt, extracted cdac_pair). What is left is an offset of about 0.1 LSB and
+  0.06 LSB between the arrays, about the handover step to array a that the hold bench reads.
+
+Array capacitance read through a closed reset switch
+  The model's charge sharing needs each array's own top-plate capacitance, read as the AC
+  current into the buffer node with that array handed over. With both reset switches closed, so
+  that no top plate floated for the operating point, the reading was 1010 fF against about
+  4000 fF, since the closed switch shunts the top plate to the bus. The array on the buffer node
+  now has its reset open, and only the array off it stays in reset.
+
+Reset switch opened for one state after reset
+  In the first period after reset conv_ctrl drove the idle array's reset low in s1 and high again
+  in s2, a switch edge on the shared taps that no code asked for. It showed in the waveforms of
+  the reset test. s1 now keeps the reset as it is, which changes nothing in a running
+  period, where the idle array's reset is already open. The logic bench checks every line after
+  every edge against the period of the architecture and caught the old behaviour.
+
+Whole-circuit time spent on clock edges
+  Counting time points by CLK state in the function and hold runs gave about 23 points in every
+  state in which no line moves, the same at every corner: the four corners of each clock pulse
+  restart the time step, and at trtol 1 it grows back only by doubling. A static run of the
+  analog core without the clock source took 6 points a state. conv_ctrl reads only CLK, RST_N and
+  CODE, which every bench drives from sources, so its lines do not depend on the analog circuit.
+  The dnl, settle, hold, hold_ends, crossed and supply benches now take conv_ctrl's lines from
+  an Icarus run of the RTL under the bench's own clock, reset and code (tools/logic_trace.py,
+  built by make), as sources with the co-simulation's 80 ps edges into the same kit-cell drivers,
+  and simulate the analog core alone. The settle run at ss_cold took 58 s against 100 s, with
+  5889 time points against 9990. Against the co-simulated decks: settling 1.0731 us against
+  1.0745 us and the lean 0.0995 LSB against 0.1001 LSB (settle, ss_cold), hold 0.3071 LSB against
+  0.3075 LSB (hold, tt), each on the extracted arrays. The replayed edges come 0.4 to 1.1 ns
+  earlier than the co-simulation's, which sees the CLK crossing only at its next time point. The
+  function and start-up benches keep the live co-simulation, so the whole circuit with its logic
+  still converts at every corner.
+
+Trim runs merged
+  Each trim sample ran seven ngspice processes. The -40 C and 85 C runs of the output path are
+  now one deck with two transients, the temperature set by ``option temp`` before each; the 27 C
+  run after the trim reads one array at nominal supplies, as every other reading does; and the
+  trim step, which stayed between 0.498 and 0.509 mV over 120 seeds at the three corners, is read
+  once a corner by a bench of its own. A sample takes three processes, and a 20 ns step limit in
+  place of 10 ns read the same outputs within 0.1 uV in 7% less time.
+
+Hold windows after two periods
+  The hold bench was tried with two periods before the ten that it judges, for every code but the
+  first. At ff_hot codes 526 and 544 then read 0.34 and 0.37 LSB against 0.25 and 0.28 LSB: the
+  first handover of the window leaves an array that still remembered the code before, about
+  0.1 LSB off. The bench keeps three.

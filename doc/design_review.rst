@@ -140,8 +140,9 @@ Both held for the plan and are fixed.
      - CODE is captured on the rising CLK edge that ends the SYNC-high cycle, stated in the port
        table and implemented in conv_ctrl, where that edge also loads the idle array's segment.
      - Every clocked bench presents each code from half a period before that edge to half a
-       period after it. The logic bench, which must present each code only around that edge, is
-       not built yet and is listed in signoff/pending.
+       period after it. The logic bench (tb/conv_ctrl_tb.sv) presents each code from 5 ns before
+       that edge to 5 ns after it and leaves CODE unknown elsewhere, so a capture on any other
+       edge shows as an unknown line; it reports 0 failures in 1348 checks.
 
 Second review: the first cut and the change for the hold row
 ------------------------------------------------------------
@@ -252,3 +253,36 @@ the drawn cdac_pair.
        and SYNC pulsed exactly once in every period of the record.
      - tests/test_measure.py: records whose select stops at 4.5 us or 9.5 us, and whose SYNC
        stops or doubles, must fail; a frozen hold record must fail.
+
+Third review: logic lines replayed from the RTL
+-----------------------------------------------
+
+To bring CI within its CPU budget the benches that judge the analog path stopped co-simulating
+conv_ctrl and take its lines from an Icarus run of the RTL instead. The change was reviewed
+against the co-simulated decks it replaces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - A replayed deck could drift from what the macro's logic does: the lines are computed ahead
+       of the transient, so a change of conv_ctrl, or a schedule whose clock, reset or code
+       differs from the deck's, would go unseen by the analog benches.
+     - medium
+     - make builds the replayed decks from rtl/conv_ctrl.sv and the bench schedules, so a change
+       of the RTL rebuilds them; the Icarus run applies the deck's own CLK, RST_N and CODE
+       crossings with the input bridge's 20 ps, and the lines take the co-simulation's 50 ps and
+       80 ps edges into the same kit-cell drivers. conv_ctrl reads nothing from the analog
+       circuit, so no feedback is lost. Every replayed bench still fails unless the shifted
+       select toggles at every period boundary and SYNC pulses once a period. The function and
+       start-up benches keep the live co-simulation.
+     - tests/test_logic_trace.py (a trace with a known answer, garbled and unknown traces, a
+       broken RTL). Against the co-simulated decks: settle 1.0731 against 1.0745 us and hold
+       0.3071 against 0.3075 LSB (ss_cold and tt, extracted); the replayed edges land 0.4 to
+       1.1 ns before the co-simulation's.

@@ -60,21 +60,32 @@ def run_ngspice(path):
     return text, log_values(text)
 
 
-def simulate(path, count):
-    """The sampled outputs out0, out1 ... of a mid-scale deck."""
-    _, values = run_ngspice(path)
-    missing = [f"out{index}" for index in range(count) if f"out{index}" not in values]
-    if missing:
-        raise MeasureError(f"{path.name}: no value for {', '.join(missing)}")
-    return [values[f"out{index}"] for index in range(count)]
+def simulate(path, count, temperatures):
+    """The sampled outputs out0, out1 ... of a mid-scale deck, one list a temperature, in its order."""
+    text, values = run_ngspice(path)
+    runs = re.findall(r"(?m)^Doing analysis at TEMP = (-?[0-9.]+)", text)
+    if [round(float(value)) for value in runs] != list(temperatures):
+        raise MeasureError(f"{path.name} ran at {', '.join(runs) or 'no temperature'}, not at {temperatures}")
+    found = []
+    for run in range(len(temperatures)):
+        names = [f"out{index}{f'_{run}' if run else ''}" for index in range(count)]
+        if missing := [name for name in names if name not in values]:
+            raise MeasureError(f"{path.name}: no value for {', '.join(missing)}")
+        found.append([values[name] for name in names])
+    return found
 
 
-def finish(folder, name, lines, samples, end, max_step):
-    """Close a mid-scale deck with its transient and sampling measures, and write it."""
+def finish(folder, name, lines, samples, end, max_step, temperatures):
+    """Close a mid-scale deck with one transient a temperature, each sampled by its own measures
+    (out0, out1 ... at the first temperature, out0_1 ... at the second), and write it."""
     # trtol 1 as in the whole circuit, where ngspice sets it for the co-simulation; at the default 7
     # a run at VDD 1.08 V, VDDH 3.6 V stopped on a time step too small a few ns after a handover
-    lines += [".option klu trtol=1", f".tran {max_step} {end:.9g}",
-              *(f".meas tran out{index} find v(vout) at={time:.9g}" for index, time in enumerate(samples)), ".end"]
+    lines += [".option klu trtol=1", ".control"]
+    for run, temperature in enumerate(temperatures):
+        suffix = f"_{run}" if run else ""
+        lines += [f"option temp={temperature}", f"tran 10n {end:.9g} 0 {max_step}",
+                  *(f"meas tran out{index}{suffix} find v(vout) at={time:.9g}" for index, time in enumerate(samples))]
+    lines += [".endc", ".end"]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, len(samples)
@@ -86,64 +97,60 @@ def pick_trim(offset_lsb):
     return max(-15, min(15, steps)), abs(steps) > 15
 
 
-# the divider sits between the references, so the step should not follow VDDH. The first cut also
-# read it at 3.0 and 3.6 V, and no sample spread by more than 2.2% over temperature and VDDH
-# together; those runs took a fifth of each sample's time
-TRIM_STEP_VDDH = (3.3,)
+TRIM_STEP_TEMPERATURES = (-40, 27, 85)
 
 
-def trim_step_decks():
-    """Block runs of bias, buffer and trim_idac: one deck a temperature."""
+def trim_step_deck():
+    """A block run of bias, buffer and trim_idac at the three temperatures, trim at +15 and -15 steps."""
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    decks = []
-    for temperature in (-40, 27, 85):
-        lines = [
-            f"* bacorda trim step at {temperature} C",
-            f'.include "{env["SIGNOFF_HEADER"]}"',
-            f".temp {temperature}",
-            f'.include "{env["SIGNOFF_NETLIST"]}"',
-            ".param vddh_run=3.3 sign=0 magnitude=0",
-            "vvddh vddh 0 {vddh_run}",
-            "vrefh vrefh 0 0.85",
-            "vrefl vrefl 0 0.25",
-            f"vin vin 0 {IDEAL_MIDSCALE:.9g}",
-            "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
-            "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
-            *(f"vtr{bit} tr{bit} 0 {{(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
-            *(f"vtrn{bit} trn{bit} 0 {{vddh_run-(floor(magnitude/{1 << bit})-2*floor(magnitude/{2 << bit}))*vddh_run}}" for bit in range(4)),
-            "vtr4 tr4 0 {sign*vddh_run}",
-            "vtrn4 trn4 0 {vddh_run-sign*vddh_run}",
-            "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
-            "cload vout 0 2p",
-            ".control",
-        ]
-        for index, vddh in enumerate(TRIM_STEP_VDDH):
-            for name, sign in (("up", 1), ("down", 0)):
-                lines += [f"alterparam vddh_run={vddh}", f"alterparam sign={sign}", "alterparam magnitude=15",
-                          "reset", "op", f"let {name}{index} = v(vout)", f"print {name}{index}"]
-        lines += [".endc", ".end"]
-        path = folder / f"trim_step_{temperature + 40}.sp"
-        path.write_text("\n".join(lines) + "\n")
-        decks.append((temperature, path))
-    return decks
+    # the divider sits between the references, so the step should not follow VDDH. The first cut also
+    # read it at 3.0 and 3.6 V, and no sample spread by more than 2.2% over temperature and VDDH
+    # together; it is read at 3.3 V only
+    vddh = NOMINAL[1]
+    lines = [
+        "* bacorda trim step",
+        f'.include "{env["SIGNOFF_HEADER"]}"',
+        f'.include "{env["SIGNOFF_NETLIST"]}"',
+        f"vvddh vddh 0 {vddh}",
+        "vrefh vrefh 0 0.85",
+        "vrefl vrefl 0 0.25",
+        f"vin vin 0 {IDEAL_MIDSCALE:.9g}",
+        "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
+        "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
+        *(f"vtr{bit} tr{bit} 0 {vddh}" for bit in range(4)),
+        *(f"vtrn{bit} trn{bit} 0 0" for bit in range(4)),
+        f"vtr4 tr4 0 {vddh}",
+        "vtrn4 trn4 0 0",
+        "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
+        "cload vout 0 2p",
+        ".control",
+    ]
+    for index, temperature in enumerate(TRIM_STEP_TEMPERATURES):
+        for name, sign in (("up", vddh), ("down", 0)):
+            lines += [f"option temp={temperature}", f"alter vtr4 dc={sign}", f"alter vtrn4 dc={vddh - sign}",
+                      "op", f"let {name}{index} = v(vout)", f"print {name}{index}"]
+    lines += [".endc", ".end"]
+    path = Path(env["SIGNOFF_DIR"]) / "trim_step.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def trim_steps():
-    """{(temperature, vddh): step in volts}, from the outputs at +15 and -15 steps."""
+    """{temperature: step in volts}, from the outputs at +15 and -15 steps."""
+    path = trim_step_deck()
+    text, values = run_ngspice(path)
+    runs = [round(float(value)) for value in re.findall(r"(?m)^Doing analysis at TEMP = (-?[0-9.]+)", text)]
+    if runs != [temperature for temperature in TRIM_STEP_TEMPERATURES for _ in range(2)]:
+        raise MeasureError(f"{path.name} ran at {runs}, not twice at each of {TRIM_STEP_TEMPERATURES}")
     found = {}
-    for temperature, path in trim_step_decks():
-        text, values = run_ngspice(path)
-        if f"TEMP = {temperature:.6f}" not in text:
-            raise MeasureError(f"{path.name} did not run at {temperature} C")
-        for index, vddh in enumerate(TRIM_STEP_VDDH):
-            if f"up{index}" not in values or f"down{index}" not in values:
-                raise MeasureError(f"{path.name}: no value for up{index} or down{index}")
-            found[(temperature, vddh)] = (values[f"up{index}"] - values[f"down{index}"]) / 30
+    for index, temperature in enumerate(TRIM_STEP_TEMPERATURES):
+        if f"up{index}" not in values or f"down{index}" not in values:
+            raise MeasureError(f"{path.name}: no value for up{index} or down{index}")
+        found[temperature] = (values[f"up{index}"] - values[f"down{index}"]) / 30
     return found
 
 
-def path_deck(name, temperature, trim, supplies, both_arrays=True):
+def path_deck(name, temperatures, trim, supplies, both_arrays=True):
     """A mid-scale run of the output path alone: string, arrays with their reset and handover
     switches, shifters, handover driver, bias, buffer and trim. At code 512 the trees and the bottom
     plates stand still, so they are left out, while the reset, connect and handover sequence runs
@@ -196,7 +203,7 @@ def path_deck(name, temperature, trim, supplies, both_arrays=True):
     lines = [
         f"* bacorda output path at mid-scale, run {name}",
         f'.include "{env["SIGNOFF_HEADER"]}"',
-        f".temp {temperature}",
+        f".temp {temperatures[0]}",
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         *rails(vdd_points, vddh_points),
         "xstring vrefl " + " ".join(f"t{k}" for k in range(1, 16)) + " vrefh 0 ref_string",
@@ -220,10 +227,13 @@ def path_deck(name, temperature, trim, supplies, both_arrays=True):
         "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
         "cload vout 0 2p",
     ]
-    return finish(folder, name, lines, samples, end, "10n")
+    # a 20 ns step limit for 10 ns: the after-trim run at tt read the same four outputs within
+    # 0.1 uV in 7% less time
+    return finish(folder, name, lines, samples, end, "20n", temperatures)
 
 
-def path_offsets(name, temperature, trim, supplies, both_arrays=True):
-    """Offsets in LSB: the first supply pair (on both arrays, or on one), then one reading a further pair."""
-    path, count = path_deck(name, temperature, trim, supplies, both_arrays)
-    return [(volt - IDEAL_MIDSCALE) / LSB for volt in simulate(path, count)]
+def path_offsets(name, temperatures, trim, supplies, both_arrays=True):
+    """Offsets in LSB at each temperature, in one run: the first supply pair (on both arrays, or on
+    one), then one reading a further pair."""
+    path, count = path_deck(name, temperatures, trim, supplies, both_arrays)
+    return [[(volt - IDEAL_MIDSCALE) / LSB for volt in run] for run in simulate(path, count, temperatures)]

@@ -139,10 +139,10 @@ def main():
     try:
         env = environment()
         folder, header, netlist = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        untrimmed = path_offsets("before", 27, 0, [NOMINAL])
+        (untrimmed,) = path_offsets("before", [27], 0, [NOMINAL])
         steps, out_of_range = pick_trim(sum(untrimmed) / len(untrimmed))
         # one reading on each array after the trim; at a held code the step back is the same in size
-        after = path_offsets("after", 27, steps, [NOMINAL])
+        (after,) = path_offsets("after", [27], steps, [NOMINAL])
         trimmed = max(abs(value) for value in after)
         handover = abs(after[1] - after[0])
         taps = string_taps(folder, header, netlist)

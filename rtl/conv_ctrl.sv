@@ -24,6 +24,7 @@ module conv_ctrl (
     // the idle array's lines for the coming state
     logic       idle_hold;
     logic       idle_keep_lo;
+    logic       idle_keep_rst;
     logic       idle_rst;
     logic [5:0] idle_lo;
     logic [5:0] idle_hi;
@@ -35,6 +36,7 @@ module conv_ctrl (
     always_comb begin
         idle_hold     = 1'b0;
         idle_keep_lo  = 1'b0;
+        idle_keep_rst = 1'b0;
         idle_rst      = 1'b0;
         idle_lo       = 6'b000000;
         idle_hi       = 6'b000000;
@@ -42,10 +44,13 @@ module conv_ctrl (
         case (state_next)
             4'd0: idle_hold = 1'b1;
             // only the bits on hi leave; a bit already on lo stays, so that no
-            // switch edge of the idle array reaches the shared taps without need
+            // switch edge of the idle array reaches the shared taps without need.
+            // The reset switch stays as it is too: open in a running period, and
+            // closed in the first period after reset, where it closes again at s2
             4'd1: begin
                 idle_seg_load = 1'b1;
                 idle_keep_lo  = 1'b1;
+                idle_keep_rst = 1'b1;
             end
             4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
                 idle_rst = 1'b1;
@@ -88,7 +93,8 @@ module conv_ctrl (
             lo_a  <= 6'b111111;
             hi_a  <= 6'b000000;
         end else if (sel_next && !idle_hold) begin
-            rst_a <= idle_rst;
+            if (!idle_keep_rst)
+                rst_a <= idle_rst;
             if (!idle_keep_lo)
                 lo_a <= idle_lo;
             hi_a  <= idle_hi;
@@ -107,7 +113,8 @@ module conv_ctrl (
             lo_b  <= 6'b111111;
             hi_b  <= 6'b000000;
         end else if (!sel_next && !idle_hold) begin
-            rst_b <= idle_rst;
+            if (!idle_keep_rst)
+                rst_b <= idle_rst;
             if (!idle_keep_lo)
                 lo_b <= idle_lo;
             hi_b  <= idle_hi;

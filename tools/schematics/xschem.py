@@ -6,9 +6,6 @@ SHARED = 0.38  # um, diffusion between two fingers
 # devices placed in columns of 8 when no position is given, notes to their upper right
 GRID_LAYOUT = dict(version="3.4.5 file_version=1.2", text_size=0.2, mos_note=(150, -40, 0.2),
                    part_note=(150, -40, 0.2), drain_first=True)
-# notes beside each device, small text
-SIDE_LAYOUT = dict(version="3.4.7 file_version=1.2", text_size=0.25, mos_note=(110, -10, 0.2),
-                   part_note=(20, -10, 0.25), part_flip=0)
 
 
 def number(value):
@@ -105,10 +102,6 @@ class Sheet:
 
     def resistor(self, name, top, bottom, w, l, note=None, body="VSS", at=None):
         self.part("rppd", f"name={name} w={number(w)}e-6 l={number(l)}e-6 model=rppd body={body} spiceprefix=X b=0 m=1",
-                  top, bottom, note, at)
-
-    def capacitor(self, name, top, bottom, w, l, note=None, at=None):
-        self.part("cap_cmim", f"name={name} model=cap_cmim w={number(w)}e-6 l={number(l)}e-6 m=1 spiceprefix=X",
                   top, bottom, note, at)
 
     def wire_load(self, name, net, femtofarads, note=None, other="VSS", at=None):

@@ -1,0 +1,332 @@
+"""The real-number model against the transistors at the segment boundaries, at one corner.
+
+Run by signoff as a command bench. Block runs at the bench's corner give the model's parameters:
+the string's taps from its operating point, each array's pedestal at every segment and its bit
+weights from a transient of cdac_pair alone, and the buffer node's capacitances and the buffer's
+offset from the buffer with cdac_pair at rest. The model then runs in Icarus under the same clock,
+reset and codes as a transistor run of the analog core, whose logic lines come from conv_ctrl's
+RTL, and the two outputs are compared at the end of every period that shows a boundary code.
+"""
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .midscale import environment, run_ngspice
+from .waves import LSB, MeasureError, at, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import gen_benches  # noqa: E402
+import logic_trace  # noqa: E402
+
+PERIOD = gen_benches.CONVERSION_PERIOD
+STATE = PERIOD / 16
+EDGE = 1e-9
+# settled-output readings: each boundary code for one period, so that the two codes of a boundary
+# fall on different arrays and the buffer node's memory of the last code stays in every reading
+LEAD_IN = 3
+SCHEDULE = [(0, LEAD_IN)] + [(code, 1) for k in range(1, 16) for code in (64 * k - 1, 64 * k)]
+SEGMENT_READS = list(range(16))
+WEIGHT_SEGMENT = 8
+UNIT_CAP = 62.5
+NODES = ["vrefl", *(f"t{k}" for k in range(1, 16)), "vrefh"]
+
+
+def header(env, title):
+    return [f"* {title}", f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
+
+
+def references():
+    return ["vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10", "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10"]
+
+
+def conversions():
+    """(segment, array code) for each period of the array run, the same on both arrays."""
+    return [(k, 0) for k in SEGMENT_READS] + [(WEIGHT_SEGMENT, 1 << bit) for bit in range(6)]
+
+
+def array_rises(env, folder, taps):
+    """{(array, segment, code): top plate above the lo bus} once the array is connected, both arrays
+    sequenced as conv_ctrl sequences an idle array."""
+    plan = conversions()
+    points = {name: [(0.0, level)] for name, level in
+              [("lo", taps[plan[0][0]]), ("hi", taps[plan[0][0] + 1]), ("rst", 1.0)]
+              + [(f"bl{bit}", 1.0) for bit in range(6)] + [(f"bh{bit}", 0.0) for bit in range(6)]}
+
+    def step(name, time, level):
+        if points[name][-1][1] != level:
+            points[name] += [(time, points[name][-1][1]), (time + EDGE, level)]
+
+    previous = 0
+    for index, (k, code) in enumerate(plan):
+        start = index * PERIOD
+        step("lo", start + STATE, taps[k])
+        step("hi", start + STATE, taps[k + 1])
+        for bit in range(6):
+            if previous >> bit & 1:
+                step(f"bh{bit}", start + STATE, 0.0)
+                step(f"bl{bit}", start + 2 * STATE, 1.0)
+            if code >> bit & 1:
+                step(f"bl{bit}", start + 8 * STATE, 0.0)
+                step(f"bh{bit}", start + 9 * STATE, 1.0)
+        step("rst", start + 2 * STATE, 1.0)
+        step("rst", start + 7 * STATE, 0.0)
+        previous = code
+    stop = len(plan) * PERIOD
+
+    def pwl(name, rail=None, inverted=False):
+        body = " ".join(f"{time:.9g} {level:.6g}" if rail is None else
+                        f"{time:.9g} {{{rail}*{1 - level if inverted else level:g}}}" for time, level in points[name])
+        return f"pwl({body})"
+
+    # the buses see about 3 kOhm of string and tree, the gates a driver's output resistance. With
+    # the string, the trees and the macro's own drivers in place the charges moved by under 0.05 fC
+    # (0.02 LSB) at tt and the run took eight times as long
+    lines = [*header(env, "bacorda array block run")]
+    for array in "ab":
+        lines += [f"vlo{array} lo{array}_s 0 {pwl('lo')}", f"rlo{array} lo{array}_s lo_{array} 3k",
+                  f"vhi{array} hi{array}_s 0 {pwl('hi')}", f"rhi{array} hi{array}_s hi_{array} 3k",
+                  f"vrst{array} rst{array}_s 0 {pwl('rst', 'vddh')}", f"rrst{array} rst{array}_s rst_{array} 2k",
+                  f"vrstn{array} rstn{array}_s 0 {pwl('rst', 'vddh', True)}", f"rrstn{array} rstn{array}_s rstn_{array} 2k"]
+        for bit in range(6):
+            for kind in ("bl", "bh"):
+                lines += [f"v{kind}{array}{bit} {kind}_{array}{bit}_s 0 {pwl(f'{kind}{bit}', 'vdd')}",
+                          f"r{kind}{array}{bit} {kind}_{array}{bit}_s {kind}_{array}{bit} 2k",
+                          f"v{kind}n{array}{bit} {kind}n_{array}{bit}_s 0 {pwl(f'{kind}{bit}', 'vdd', True)}",
+                          f"r{kind}n{array}{bit} {kind}n_{array}{bit}_s {kind}n_{array}{bit} 2k"]
+    lines += ["vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vho ho_off 0 0", "vhon hon_on 0 {vddh}", "cvin vin 0 40f",
+              "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b rstn_a rstn_b ho_off hon_on ho_off hon_on "
+              + " ".join(f"{kind}_{array}{bit}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for bit in range(6))
+              + " vdd 0 cdac_pair",
+              ".option klu trtol=1", ".control", f"tran 10n {stop:.9g}"]
+    for index in range(len(plan)):
+        time = (index + 1) * PERIOD - 2e-9
+        for array in "ab":
+            lines += [f"meas tran top_{array}{index} find v(xcdac.top_{array}) at={time:.9g}",
+                      f"meas tran low_{array}{index} find v(lo_{array}) at={time:.9g}"]
+    lines += [".endc", ".end", ""]
+    path = folder / "arrays.sp"
+    path.write_text("\n".join(lines))
+    values = run_ngspice(path)[1]
+    found = {}
+    for array in "ab":
+        for index, (k, code) in enumerate(plan):
+            top, low = f"top_{array}{index}", f"low_{array}{index}"
+            if top not in values or low not in values:
+                raise MeasureError(f"arrays.sp: no value for {top} or {low}")
+            found[(array, k, code)] = values[top] - values[low]
+    return found
+
+
+def static_runs(env, folder):
+    """From the string, bias, buffer, trim and cdac_pair at rest: the taps with the trim divider on
+    the references as in the macro, the buffer's offset at each tap level, and in fF the buffer
+    node's capacitance beside the arrays and each array's own capacitance at its top plate, from AC
+    runs at 10 kHz. There the loop gain is high and the input pair's gate follows its source, as it
+    does once a handover has settled; at 1 MHz the buffer node read 31 fF against 27 fF (ff_hot),
+    and the model's memory of the last code came out 0.2 LSB too large after a step of a segment."""
+    lines = [*header(env, "bacorda string, buffer node and offset"), ".param handover_a=0 handover_b=0 reset_a=1 reset_b=1",
+             "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", *references(),
+             "xstring " + " ".join(NODES) + " 0 ref_string",
+             "vin vin 0 dc 0.55 ac 1",
+             "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
+             "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
+             *(f"vtr{bit} tr{bit} 0 0" for bit in range(5)), *(f"vtrn{bit} trn{bit} 0 {{vddh}}" for bit in range(5)),
+             "xtrim tr0 tr1 tr2 tr3 tr4 trn0 trn1 trn2 trn3 trn4 vrefh vrefl fp fn vbp vddh 0 trim_idac",
+             "cload vout 0 2p",
+             # both arrays on T8 and T9 with their bits on lo. An array off the buffer stays in reset,
+             # so that no top plate floats
+             "vrsta rst_a 0 {vddh*reset_a}", "vrstna rstn_a 0 {vddh*(1-reset_a)}",
+             "vrstb rst_b 0 {vddh*reset_b}", "vrstnb rstn_b 0 {vddh*(1-reset_b)}",
+             "vhoa ho_a 0 {vddh*handover_a}", "vhona hon_a 0 {vddh*(1-handover_a)}",
+             "vhob ho_b 0 {vddh*handover_b}", "vhonb hon_b 0 {vddh*(1-handover_b)}",
+             "vbl bl 0 {vdd}", "vbln bln 0 0", "vbh bh 0 0", "vbhn bhn 0 {vdd}",
+             "elo lo 0 t8 0 1", "ehi hi 0 t9 0 1",
+             "xcdac vin lo hi lo hi rst_a rst_b rstn_a rstn_b ho_a hon_a ho_b hon_b "
+             + " ".join(name for _ in "ab" for name in ("bl", "bln", "bh", "bhn") for _ in range(6))
+             + " vdd 0 cdac_pair",
+             ".control",
+             "op", *(f"let tap{k} = v({node})" for k, node in enumerate(NODES)), *(f"print tap{k}" for k in range(17)),
+             "dc vin 0.25 0.85 0.0375", *(f"let offset{k} = v(vout)[{k}] - v(vin)[{k}]" for k in range(17)),
+             *(f"print offset{k}" for k in range(17))]
+    for name, handover_a, handover_b in (("rest", 0, 0), ("a", 1, 0), ("b", 0, 1)):
+        lines += [f"alterparam handover_a={handover_a}", f"alterparam handover_b={handover_b}",
+                  f"alterparam reset_a={1 - handover_a}", f"alterparam reset_b={1 - handover_b}", "reset",
+                  "ac lin 1 10k 10k", f"let cap_{name} = abs(imag(i(vin))) / (2 * 3.14159265 * 1e4) * 1e15",
+                  f"print cap_{name}"]
+    lines += [".endc", ".end", ""]
+    path = folder / "static.sp"
+    path.write_text("\n".join(lines))
+    values = run_ngspice(path)[1]
+    names = [f"tap{k}" for k in range(17)] + [f"offset{k}" for k in range(17)] + ["cap_rest", "cap_a", "cap_b"]
+    if missing := [name for name in names if name not in values]:
+        raise MeasureError(f"static.sp: no value for {', '.join(missing)}")
+    taps = [values[f"tap{k}"] for k in range(17)]
+    if any(b <= a for a, b in zip(taps, taps[1:])):
+        raise MeasureError("string taps are not monotonic")
+    offsets = [values[f"offset{k}"] for k in range(17)]
+    own = {array: values[f"cap_{array}"] - values["cap_rest"] for array in "ab"}
+    if not 0 < values["cap_rest"] < 1000 or any(not 1000 < value < 10000 for value in own.values()):
+        raise MeasureError(f"static.sp: capacitances out of range: {values['cap_rest']}, {own}")
+    return taps, offsets, values["cap_rest"], own
+
+
+def parameters(taps, rises, offsets, input_cap, own):
+    """The model's parameter file as name, value pairs."""
+    found = [(f"tap{k}", taps[k]) for k in range(17)] + [(f"offset{k}", offsets[k]) for k in range(17)]
+    found.append(("input_cap", input_cap))
+    span = taps[WEIGHT_SEGMENT + 1] - taps[WEIGHT_SEGMENT]
+    for array in "ab":
+        weights = [(rises[(array, WEIGHT_SEGMENT, 1 << bit)] - rises[(array, WEIGHT_SEGMENT, 0)]) / span for bit in range(6)]
+        caps = [weight * own[array] for weight in weights]
+        # the termination unit matches bit 0; the rest of the top plate's own capacitance is parasitic
+        total = sum(caps) + caps[0]
+        found += [(f"{array}_bit{bit}", caps[bit]) for bit in range(6)]
+        found += [(f"{array}_total", total), (f"{array}_parasitic", own[array] - total)]
+        found += [(f"{array}_charge{k}", rises[(array, k, 0)] * own[array]) for k in range(16)]
+    return found
+
+
+def sample_times():
+    """End of each period that shows a boundary code, and its code."""
+    found, start = [], 0
+    for code, periods in SCHEDULE:
+        if code:
+            found.append((gen_benches.FIRST_PERIOD + (start + periods + 1) * PERIOD - gen_benches.SAMPLE_BEFORE_END, code))
+        start += periods
+    return found
+
+
+def stop_time():
+    return gen_benches.FIRST_PERIOD + (sum(periods for _, periods in SCHEDULE) + 1) * PERIOD
+
+
+def transistor_run(env, folder):
+    """VOUT of the analog core at each sample time, its logic lines from conv_ctrl's RTL."""
+    spec = {"title": "bacorda model bench: boundary codes on the analog core", "schedule": SCHEDULE, "tail": 0}
+    text = gen_benches.deck("model", spec, replayed=True)
+    lines = [line for line in text.splitlines() if not line.startswith((".include", ".param vdd="))]
+    lines[1:1] = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
+                  f'.include "{ROOT / "bacorda.spice"}"']
+    path = folder / "core.sp"
+    path.write_text("\n".join(lines) + "\n")
+    text, _ = run_ngspice(path)
+    times, (vout, vin, select, sync) = read_wrdata(folder / "wave.txt", 4)
+    periods = int((times[-1] - gen_benches.FIRST_PERIOD) / PERIOD)
+    from .dac import logic_ran
+    logic_ran(times, select, sync, gen_benches.FIRST_PERIOD, PERIOD, periods)
+    return [(at(times, vout, time), at(times, vin, time)) for time, _ in sample_times()]
+
+
+def model_run(folder, values):
+    """VOUT of the model at each sample time, from Icarus."""
+    params = folder / "model_params.txt"
+    params.write_text("".join(f"{name} {value:.12g}\n" for name, value in values))
+    stop = stop_time()
+    events = gen_benches.logic_events(SCHEDULE, stop)
+    bench = ["`timescale 1ps/1ps", "module model_run;", "    logic clk, rst_n, sync, sel;", "    logic [9:0] code;",
+             "    real vin, vout;", "", "    bacorda_model model (.*);", "", "    initial begin",
+             "        clk = 1'b0;", "        rst_n = 1'b0;", "        code = 10'd0;"]
+    now = 0
+    for time, signal, value in sorted(events, key=lambda event: event[0]):
+        at_ps = logic_trace.picoseconds(time)
+        bench.append(f"        #{at_ps - now} {signal} = {value};")
+        now = at_ps
+    bench += ["    end", "", "    initial begin"]
+    now = 0
+    for index, (time, _) in enumerate(sample_times()):
+        at_ps = logic_trace.picoseconds(time)
+        bench.append(f"        #{at_ps - now} $display(\"sample {index} %.9e %.9e\", vout, vin);")
+        now = at_ps
+    bench += ["        $finish(0);", "    end", "endmodule", ""]
+    with tempfile.TemporaryDirectory() as scratch:
+        source = Path(scratch) / "model_run.sv"
+        source.write_text("\n".join(bench))
+        binary = Path(scratch) / "model_run.vvp"
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "bacorda_model.sv"), str(source)],
+                               capture_output=True, text=True)
+        if built.returncode != 0:
+            raise MeasureError(f"iverilog failed on the model: {built.stderr.strip()}")
+        done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}"], capture_output=True, text=True)
+    (folder / "model_run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise MeasureError(f"the model run failed; see {folder / 'model_run.log'}")
+    found = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "sample":
+            found[int(fields[1])] = (float(fields[2]), float(fields[3]))
+    count = len(sample_times())
+    if sorted(found) != list(range(count)):
+        raise MeasureError(f"the model printed {len(found)} of {count} samples")
+    return [found[index] for index in range(count)]
+
+
+def boundary_errors(model, transistors, node=0):
+    """Model minus transistors in LSB at each sample, at VOUT (node 0) or at the buffer's input (1)."""
+    if len(model) != len(transistors) or not model:
+        raise MeasureError("model and transistor samples differ in number")
+    return [(m[node] - t[node]) / LSB for m, t in zip(model, transistors)]
+
+
+def weight_error(values):
+    """Worst departure of either array's bit weights from binary, against its own full scale, in LSB."""
+    worst = 0.0
+    for array in "ab":
+        caps = [dict(values)[f"{array}_bit{bit}"] for bit in range(6)]
+        unit = (sum(caps) + caps[0]) / 64
+        worst = max(worst, *(abs(cap / unit - (1 << bit)) for bit, cap in enumerate(caps)))
+    return worst
+
+
+def weights_main():
+    """The array block run alone, for the bit weights' own row: a run short enough for a planted fault."""
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        taps = [0.25 + k * 0.6 / 16 for k in range(17)]
+        rises = array_rises(env, folder, taps)
+        # the weights are ratios, so the nominal array capacitance stands in for the measured one
+        values = parameters(taps, rises, [0.0] * 17, 0.0, {"a": 64 * UNIT_CAP, "b": 64 * UNIT_CAP})
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"weight_error_lsb = {weight_error(values):.6g}")
+    for array in "ab":
+        named = dict(values)
+        for bit in range(6):
+            print(f"array_{array}_bit{bit}_units = {named[f'{array}_bit{bit}'] / UNIT_CAP:.6g}")
+    return 0
+
+
+def main(argv):
+    if argv == ["--weights"]:
+        return weights_main()
+    if argv:
+        print("usage: python3 -m measure.model [--weights]", file=sys.stderr)
+        return 2
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        taps, offsets, input_cap, own = static_runs(env, folder)
+        rises = array_rises(env, folder, taps)
+        values = parameters(taps, rises, offsets, input_cap, own)
+        model = model_run(folder, values)
+        transistors = transistor_run(env, folder)
+        errors = boundary_errors(model, transistors)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"boundary_error_lsb = {max(abs(error) for error in errors):.6g}")
+    print(f"input_cap_ff = {input_cap:.6g}")
+    for array in "ab":
+        print(f"array_{array}_cap_ff = {own[array]:.6g}")
+    for (time, code), error, inner in zip(sample_times(), errors, boundary_errors(model, transistors, 1)):
+        print(f"code_{code:04d}_error_lsb = {error:.6g}")
+        print(f"code_{code:04d}_vin_error_lsb = {inner:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

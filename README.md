@@ -95,23 +95,25 @@ VREFL and array a drives the buffer, so VOUT rests at VREFL.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (the kit under PDK_ROOT, and the tools below
-on the PATH) and then run:
+Two commands do all the set-up on a fresh machine (the kit under PDK_ROOT, the stock OpenROAD
+flow under FLOW_HOME, and the tools below on the PATH) and then run:
 
     make main     # the whole circuit converting walking codes at tt; prints VOUT against the line
-    make test     # the measurement and trim code's tests
-    make rules    # LU.b and the wide-metal spacing rules on the drawn cdac_pair
+    make test     # the tests of the measurement, trim, model-bench and logic-bench code
 
 `make bench BENCH=hold CORNER=ss_cold` runs one bench at one corner, and `bash .ci/run` runs
-what CI runs: the build from source (the GDS of cdac_pair included), the tests, the layout-rule
-script, and `signoff run` on every configuration in signoff/. `make crossings` runs each block's
-shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.md; `make
-figures` draws the datasheet's plots from the last `signoff run`.
+what CI runs: the build from source (the GDS of cdac_pair and the replayed decks included), the
+tests, the layout-rule script (`make rules`), and `signoff run` on every configuration in
+signoff/. `make flow` takes conv_ctrl through the stock flow on its own, `make crossings` runs
+each block's shortest bench at the crossings of the ranges, outside CI, and writes
+doc/crossings.md, and `make figures` draws the datasheet's plots from the last `signoff run`.
 
 The project needs these tools: xschem (netlists the leaf cells), Magic (draws cdac_pair),
-ngspice with its Icarus bridge (every bench), Icarus Verilog (conv_ctrl), Python 3 with pytest
-and the klayout module (measurement, trim search, production trim and the layout-rule script),
-matplotlib for `make figures` (installed by that target), and `signoff`, the project's sign-off command, which runs the benches at every
+ngspice with its Icarus bridge (every bench), Icarus Verilog (conv_ctrl, the model and their
+benches), Yosys, OpenROAD and OpenSTA with the kit's stock OpenROAD flow (conv_ctrl's flow),
+Python 3 with pytest and the klayout module (measurement, trim search, production trim, the
+model and INL benches and the layout-rule script), matplotlib for `make figures` (installed by
+that target), and `signoff`, the project's sign-off command, which runs the benches at every
 corner and judges each figure against the specification. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the list in
 signoff/pending.
@@ -120,11 +122,14 @@ signoff/pending.
 
 | path | contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, each typed out by its script in tools/ |
+| cells/ | leaf cells as xschem schematics; the regular ones (ref_string, switch_tree, cdac_pair, trim_idac) are typed out by their scripts in tools/, the others are drawn |
 | layout/ | the Magic script that draws cdac_pair |
-| bacorda.spice | the top level: ports, kit-cell drivers, level shifters and the logic's co-simulation |
+| bacorda.spice | the top level: ports and the logic's co-simulation, and bacorda_core with the kit-cell drivers, level shifters and every analog block |
 | rtl/ | conv_ctrl and its one-input, two-output wrapper for d_cosim |
-| benches/ | ngspice decks; the clocked whole-circuit decks and their code schedules are written by tools/gen_benches.py |
-| measure/ | measurement, trim search, production trim and the layout-rule script |
-| signoff/ | the configuration, the locked limits and the pending list |
+| model/ | the real-number SystemVerilog model of the macro |
+| tb/ | conv_ctrl's self-checking bench beside the model, its reset test and their runners |
+| flow/ | conv_ctrl through the kit's stock OpenROAD flow, one script with its configuration |
+| benches/ | ngspice decks; the clocked decks and their code schedules are written by tools/gen_benches.py, those that replay conv_ctrl's lines into build/benches/ by make |
+| measure/ | measurement, trim search, production trim, the model and INL benches, and the layout-rule script |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review, the design notes and the datasheet |
