@@ -349,4 +349,7 @@ Hold windows after two periods
   The hold bench was tried with two periods before the ten that it judges, for every code but the
   first. At ff_hot codes 526 and 544 then read 0.34 and 0.37 LSB against 0.25 and 0.28 LSB: the
   first handover of the window leaves an array that still remembered the code before, about
-  0.1 LSB off. The bench keeps three.
+  0.1 LSB off. The bench keeps three. The measurement had taken the window as the last ten
+  periods of each code, which the crossed-supply bench, whose codes are held six periods, put
+  before the start of its record: its read failed in the full CI run of commit 22cd42a. The
+  window is again the fixed three periods after each code's start.

@@ -10,18 +10,15 @@ smooth function of the tap voltage (about 0.2 LSB from end to end at tt in the m
 the end-point line takes up.
 """
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 from .midscale import environment, run_ngspice
-from .model import NODES, ROOT, UNIT_CAP, header, references
+from .model import NODES, ROOT, UNIT_CAP, header, references, run_model
 from .waves import LSB, MeasureError
 
 sys.path.insert(0, str(ROOT / "tools"))
 import gen_benches  # noqa: E402
-import logic_trace  # noqa: E402
 
 HELD = 3
 NOMINAL_OWN = 64 * UNIT_CAP
@@ -118,49 +115,18 @@ def parameters(taps, weights):
 
 def model_codes(folder, values):
     """{array: {code: volts}} from the model, every code on both arrays."""
-    params = folder / "model_params.txt"
-    params.write_text("".join(f"{name} {value:.12g}\n" for name, value in values))
     schedule = [(0, 3)] + [(code, HELD) for code in range(1024)]
-    stop = gen_benches.FIRST_PERIOD + (sum(periods for _, periods in schedule) + 1) * gen_benches.CONVERSION_PERIOD
-    events = gen_benches.logic_events(schedule, stop)
     reads, start = [], 0
     for code, periods in schedule:
         if start:
             for index in (start + periods - 1, start + periods):
                 reads.append((gen_benches.FIRST_PERIOD + (index + 1) * gen_benches.CONVERSION_PERIOD - 5e-9, code))
         start += periods
-    bench = ["`timescale 1ps/1ps", "module inl_run;", "    logic clk, rst_n, sync, sel;", "    logic [9:0] code;",
-             "    real vin, vout;", "", "    bacorda_model model (.*);", "", "    initial begin",
-             "        clk = 1'b0;", "        rst_n = 1'b0;", "        code = 10'd0;"]
-    now = 0
-    for time, signal, value in sorted(events, key=lambda event: event[0]):
-        at = logic_trace.picoseconds(time)
-        bench.append(f"        #{at - now} {signal} = {value};")
-        now = at
-    bench += ["    end", "", "    initial begin"]
-    now = 0
-    for index, (time, code) in enumerate(reads):
-        at = logic_trace.picoseconds(time)
-        bench.append(f'        #{at - now} $display("read {code} %b %.12e", sel, vout);')
-        now = at
-    bench += ["        $finish(0);", "    end", "endmodule", ""]
-    with tempfile.TemporaryDirectory() as scratch:
-        source = Path(scratch) / "inl_run.sv"
-        source.write_text("\n".join(bench))
-        binary = Path(scratch) / "inl_run.vvp"
-        built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "bacorda_model.sv"), str(source)],
-                               capture_output=True, text=True)
-        if built.returncode != 0:
-            raise MeasureError(f"iverilog failed on the model: {built.stderr.strip()}")
-        done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params}"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"the model run failed: {done.stderr.strip()}")
+    samples = run_model(folder, values, schedule, [time for time, _ in reads])
     found = {"a": {}, "b": {}}
-    for line in done.stdout.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "read":
-            # select high: array b holds the buffer
-            found["b" if fields[2] == "1" else "a"][int(fields[1])] = float(fields[3])
+    for (_, code), (select, vout, _) in zip(reads, samples):
+        # select high: array b holds the buffer
+        found["b" if select == "1" else "a"][code] = vout
     for array, volts in found.items():
         if sorted(volts) != list(range(1024)):
             raise MeasureError(f"the model gave array {array} {len(volts)} of 1024 codes")

@@ -198,10 +198,6 @@ def sample_times():
     return found
 
 
-def stop_time():
-    return gen_benches.FIRST_PERIOD + (sum(periods for _, periods in SCHEDULE) + 1) * PERIOD
-
-
 def transistor_run(env, folder):
     """VOUT of the analog core at each sample time, its logic lines from conv_ctrl's RTL."""
     spec = {"title": "bacorda model bench: boundary codes on the analog core", "schedule": SCHEDULE, "tail": 0}
@@ -219,26 +215,26 @@ def transistor_run(env, folder):
     return [(at(times, vout, time), at(times, vin, time)) for time, _ in sample_times()]
 
 
-def model_run(folder, values):
-    """VOUT of the model at each sample time, from Icarus."""
+def run_model(folder, values, schedule, times):
+    """(select, VOUT, buffer node) of the model at each time, in Icarus, under a bench schedule's
+    clock, reset and codes."""
     params = folder / "model_params.txt"
     params.write_text("".join(f"{name} {value:.12g}\n" for name, value in values))
-    stop = stop_time()
-    events = gen_benches.logic_events(SCHEDULE, stop)
+    stop = gen_benches.FIRST_PERIOD + (sum(periods for _, periods in schedule) + 1) * PERIOD
+    events = gen_benches.logic_events(schedule, stop)
     bench = ["`timescale 1ps/1ps", "module model_run;", "    logic clk, rst_n, sync, sel;", "    logic [9:0] code;",
              "    real vin, vout;", "", "    bacorda_model model (.*);", "", "    initial begin",
              "        clk = 1'b0;", "        rst_n = 1'b0;", "        code = 10'd0;"]
-    now = 0
-    for time, signal, value in sorted(events, key=lambda event: event[0]):
-        at_ps = logic_trace.picoseconds(time)
-        bench.append(f"        #{at_ps - now} {signal} = {value};")
-        now = at_ps
-    bench += ["    end", "", "    initial begin"]
-    now = 0
-    for index, (time, _) in enumerate(sample_times()):
-        at_ps = logic_trace.picoseconds(time)
-        bench.append(f"        #{at_ps - now} $display(\"sample {index} %.9e %.9e\", vout, vin);")
-        now = at_ps
+    for label, timed in (("input", [(time, f"{signal} = {value};") for time, signal, value in events]),
+                         ("sample", [(time, f'$display("sample {index} %b %.9e %.9e", sel, vout, vin);')
+                                     for index, time in enumerate(times)])):
+        if label == "sample":
+            bench += ["    end", "", "    initial begin"]
+        now = 0
+        for time, statement in sorted(timed, key=lambda entry: entry[0]):
+            at_ps = logic_trace.picoseconds(time)
+            bench.append(f"        #{at_ps - now} {statement}")
+            now = at_ps
     bench += ["        $finish(0);", "    end", "endmodule", ""]
     with tempfile.TemporaryDirectory() as scratch:
         source = Path(scratch) / "model_run.sv"
@@ -255,12 +251,16 @@ def model_run(folder, values):
     found = {}
     for line in done.stdout.splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0] == "sample":
-            found[int(fields[1])] = (float(fields[2]), float(fields[3]))
-    count = len(sample_times())
-    if sorted(found) != list(range(count)):
-        raise MeasureError(f"the model printed {len(found)} of {count} samples")
-    return [found[index] for index in range(count)]
+        if len(fields) == 5 and fields[0] == "sample":
+            found[int(fields[1])] = (fields[2], float(fields[3]), float(fields[4]))
+    if sorted(found) != list(range(len(times))):
+        raise MeasureError(f"the model printed {len(found)} of {len(times)} samples")
+    return [found[index] for index in range(len(times))]
+
+
+def model_run(folder, values):
+    """VOUT and the buffer node of the model at each sample time."""
+    return [(vout, vin) for _, vout, vin in run_model(folder, values, SCHEDULE, [time for time, _ in sample_times()])]
 
 
 def boundary_errors(model, transistors, node=0):

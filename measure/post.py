@@ -175,8 +175,7 @@ def hold(folder, bench="hold"):
     state = period / 16
     worst, peaks, areas, steps, start = 0.0, [], [], {"a": [], "b": []}, 0
     for code, periods in schedule:
-        # the last ten periods of each code
-        begin, end = start + periods - 10, start + periods
+        begin, end = start + 3, start + periods
         ends = [period_end(first, period, before, index) for index in range(begin, end)]
         window_start, window_stop = first + begin * period, first + end * period
         figure = excursion(times, vout, window_start, window_stop, ends) / LSB

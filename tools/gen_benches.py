@@ -54,9 +54,9 @@ BENCHES = {
     "dnl": {"title": "bacorda dnl bench: segment boundaries and major carries on both arrays",
             "schedule": dnl_schedule(), "tail": 0},
     "settle": {"title": "bacorda settle bench: full-scale steps", "schedule": [(0, 4), (1023, 5), (0, 5)], "tail": 0},
-    # the last ten periods of each code are judged. Three lead in: with two, the first handover
-    # of the window left the period that still remembered the code before, and codes 526 and 544
-    # read 0.1 LSB more at ff_hot
+    # ten periods are judged after three that lead in: with two, the first handover of the window
+    # left an array that still remembered the code before, and codes 526 and 544 read 0.1 LSB more
+    # at ff_hot
     "hold": {"title": "bacorda hold bench: mid-string codes held for ten periods",
              "schedule": [(code, 13) for code in HOLD_CODES], "tail": 0},
     "hold_ends": {"title": "bacorda hold bench: codes beside the string ends held for ten periods",

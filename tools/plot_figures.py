@@ -100,8 +100,8 @@ def hold_plot(spec, code=511, corner="ff_hot"):
         if entry == code:
             break
         start += periods
-    begin, end = first + (start + periods - 10) * period, first + (start + periods) * period
-    ends = [at(times, vout, post.period_end(first, period, before, index)) for index in range(start + periods - 10, start + periods)]
+    begin, end = first + (start + 3) * period, first + (start + periods) * period
+    ends = [at(times, vout, post.period_end(first, period, before, index)) for index in range(start + 3, start + periods)]
     settled = sum(ends) / len(ends)
     points = [(t, v) for t, v in zip(times, vout) if begin <= t <= end]
     figure, axis = small()

@@ -28,51 +28,54 @@ CLK, RST_N, CODE[9:0] ─ conv_ctrl (SystemVerilog) ─ kit inverters ─ tree a
 
 ## Results
 
-Figures come from clocked transients of the reset, connect and handover sequence, with every
-analog block on transistors and conv_ctrl running in ngspice's d_cosim on Icarus. cdac_pair is
-drawn in Magic (doc/figures/cdac_pair_layout.png), and every bench runs the netlist extracted from
-it; the other blocks are schematics with junction areas and estimated wire loads.
+Figures come from clocked transients of the reset, connect and handover sequence with every
+analog block on transistors. cdac_pair is drawn in Magic (doc/figures/cdac_pair_layout.png) and
+every bench runs the netlist extracted from it; the other blocks are schematics with junction
+areas and estimated wire loads. The function and start-up benches co-simulate conv_ctrl in
+ngspice's d_cosim on Icarus; the other clocked benches drive the analog core with conv_ctrl's
+lines from an Icarus run of its RTL under the bench's own clock, reset and code, built by make.
 
-All figures are from the last full CI run (`bash .ci/run` on a fresh clone with an empty HOME,
-which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml), but start-up. Its
-last lines were SIGNOFF OPEN for bacorda, where every failure is on the list in signoff/pending,
-and SIGNOFF PASS for cdac_pair. The start-up figures come from `signoff sim signoff/bacorda.toml
-startup` after that run, once the bench's block runs took trtol 1; the CI run gave the same but
-1.10 us at ss_cold.
+All figures are from the full CI run of commit 22cd42a (`bash .ci/run` on a fresh clone with an
+empty HOME, which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Its
+cdac_pair configuration ended SIGNOFF PASS. The bacorda configuration ended SIGNOFF FAIL on one
+read: the crossed-supply bench's waveform was measured with a hold window that started before its
+record, and the same waveform read again with the window restored gives the figure below
+(doc/design_notes.rst, hold windows after two periods); every other row passed.
 
 | row | figure | limit | tt / ss_cold / ff_hot |
 |---|---|---|---|
-| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | 0.067 / 0.093 / 0.076 LSB |
-| dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | 0.023 / 0.063 / 0.096 LSB |
+| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | 0.067 / 0.093 / 0.077 LSB |
+| dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | 0.023 / 0.064 / 0.096 LSB |
 | dnl_carry (cdac_pair alone) | worst DNL at the carries of segments 0, 7 and 15, each array | within 0.5 LSB | 0.020 / 0.018 / 0.022 LSB |
 | settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover | at most 1.5 us | 1.07 us at ss_cold |
-| hold, hold_string_ends (project row) | excursion over ten periods, handovers included: 511, 512, 526, 544, and 0, 43, 981, 1023 | within 0.5 LSB | 0.31 / 0.22 / 0.42 LSB |
+| hold, hold_string_ends (project row) | excursion over ten periods, handovers included: 511, 512, 526, 544, and 0, 43, 981, 1023 | within 0.5 LSB | 0.31 / 0.22 / 0.42 LSB and 0.26 / 0.24 / 0.25 LSB |
+| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | 0.18 LSB |
 | phase_margin | buffer loop gain with 2 pF, VIN 0.25 to 0.85 V | at least 60 deg | 70.5 / 71.8 / 68.0 deg |
 | startup | bias within 5% after a 1 us ramp, a 1 ms ramp and a stopped bias | at most 5 us | 1.11 / 1.11 / 1.01 us |
-| offset_trimmed | worst of 40 seeds, 27 C, -40 C and 85 C, both rails at minimum and maximum | within 2 LSB | 0.95 / 0.90 / 0.82 LSB |
+| offset_trimmed | worst of 40 seeds, 27 C, -40 C and 85 C, both rails at minimum and maximum | within 2 LSB | 0.96 / 0.90 / 0.82 LSB |
 | offset_untrimmed_sigma (stretch) | sigma of 40 seeds at 27 C | below 2 LSB | 2.30 / 2.28 / 2.33 LSB, missed |
 | production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | 1.00 at ss_cold |
-| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | 144.5 uA at tt |
-| hold_crossed_supplies (project row) | hold at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | 0.16 LSB |
+| supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | 144.7 uA at tt |
+| model_agreement | model against the analog core at the 30 boundary codes | within 0.25 LSB | 0.11 / 0.09 / 0.21 LSB |
+| model_bit_weights (project row) | worst bit weight against binary, cdac_pair alone | within 0.25 LSB | 0.010 LSB at tt |
+| inl_model (stretch) | full-code INL on the model, 40 seeds at tt | within 0.5 LSB | worst 1.26 LSB, median 0.51 LSB, missed |
+| logic_bench, logic_reset | failed checks; outputs unknown after reset | 0 | 0; 0 |
+| flow_route, flow_slack_slow, flow_slack_fast | conv_ctrl in the stock OpenROAD flow, 5% derate | 0; at least 0 ns | 0; 0.378 ns; 0.131 ns |
 
-The hold row is met at every corner, with less than the 20% margin aimed at at ff_hot, where
-code 511 reads 0.42 LSB (doc/design_notes.rst, kick of the idle array). The stretch row for
-untrimmed offset sigma is missed and gates nothing. The model, INL, logic bench, reset test and
-flow rows are not built yet and are listed in signoff/pending. The references supply 313.3 uA at
-tt (the 2 kOhm string and the trim divider), reported apart from the rails. The datasheet (doc/datasheet.md) gives more figures and the plots, and doc/crossings.md the
-blocks' shortest benches at the crossings of the supply, temperature and process ranges.
+The hold row is met at every corner with less than the 20% margin aimed at at ff_hot, where code
+511 reads 0.42 LSB, and model agreement keeps 16% at ff_hot (doc/design_notes.rst). The stretch
+rows for untrimmed offset sigma and model INL are missed and gate nothing. The references supply
+313.3 uA at tt (the 2 kOhm string and the trim divider), reported apart from the rails. The
+datasheet (doc/datasheet.md) gives every row with its margin, the other figures and the plots,
+and doc/crossings.md the blocks' shortest benches at the crossings of the supply, temperature
+and process ranges.
 
-The whole-circuit transient runs at 6.4 CPU seconds per simulated microsecond (the function deck
-of the last full CI run, run again alone at tt with a few other runs on the machine: 279 s for
-43.5 us). The last full CI run took 28 minutes 55 seconds on this 8-core machine and 167 CPU
-minutes in all, as .ci/run prints them with bash's `times`, against the 150 CPU minutes budgeted;
-on a 2-core machine that comes to about 85 minutes. By the measured rates the whole-circuit
-benches take about 90 of those minutes and the trim search (120 samples, four runs of the output
-path each) about 60. The budget is not met: ngspice forces trtol to 1 when the co-simulation is in
-the deck, and `set xtrtol=7`, which would save about a sixth, made whole-circuit runs stop on a
-time step too small a few ns after a handover, alone and with reltol 5e-4 (doc/design_notes.rst,
-rails without decoupling). The longest run, dnl at one corner (97.5 us), took 15 minutes among
-eight parallel jobs; at the rate above it takes about 10.5 minutes alone.
+That CI run took 19 minutes 22 seconds on this 8-core machine and 128 CPU minutes in all, as
+.ci/run prints them with bash's `times`, against 150 CPU minutes budgeted; on a 2-core machine
+that comes to about 65 minutes. The whole circuit with co-simulated logic runs at 6.4 CPU
+seconds per simulated microsecond (the function deck run alone at tt: 279 s for 43.5 us), and
+about a third less with the lines replayed (the settle deck at ss_cold: 58 s against 100 s for
+15.5 us). The longest runs are dnl at each corner (97.5 us, 7.5 to 8 minutes among eight jobs).
 
 ## Ports
 

@@ -63,14 +63,40 @@ and ff_hot (ff, 1.32 V, 3.6 V, 85 C, passives bcs).
 
 ## Figures against the specification
 
-Every figure below comes from RUN_NAME. *Extracted* means the bench ran the netlist extracted from
+Every figure below comes from the full CI run of commit 22cd42a (fresh clone, empty HOME, 8 cores). *Extracted* means the bench ran the netlist extracted from
 the drawn cdac_pair with every other block on its schematic (junction areas and estimated wire
 loads); *schematic* means no drawn block is in the bench; *model* means the real-number model. The
 whole-circuit function and start-up benches co-simulate conv_ctrl in ngspice's d_cosim; the
 other clocked benches drive the analog core with conv_ctrl's lines from an Icarus run of its RTL
 under the bench's own clock, reset and code. Margin is the share of the limit left.
 
-TABLE_ROWS
+| row | figure | limit | tt / ss_cold / ff_hot | worst margin | from |
+|---|---|---|---|---|---|
+| function_tt, function | worst error against the line through codes 0 and 1023, walking codes | at most 1 LSB | 0.067 / 0.093 / 0.077 LSB | 91% | extracted, whole circuit with co-simulated logic |
+| dnl_boundary | worst DNL over the 15 boundaries and the carries of segment 7, each array | within 0.5 LSB | 0.023 / 0.064 / 0.096 LSB | 81% | extracted |
+| dnl_carry (cdac_pair) | worst DNL at the carries of segments 0, 7 and 15, each array | within 0.5 LSB | 0.020 / 0.018 / 0.022 LSB | 96% | extracted, cdac_pair alone |
+| settle_full_scale | 0 to 1023 and back into 2 pF, from the first handover, ss_cold | at most 1.5 us | 1.07 us | 28% | extracted |
+| hold | excursion over ten periods, codes 511, 512, 526, 544 | within 0.5 LSB | 0.307 / 0.221 / 0.419 LSB | 16% | extracted |
+| hold_string_ends (project) | the same at codes 0, 43, 981, 1023 | within 0.5 LSB | 0.260 / 0.244 / 0.250 LSB | 48% | extracted |
+| hold_crossed_supplies (project) | codes 1023 and 0 held at VDD 1.08 V, VDDH 3.6 V, -40 C, ss | within 0.5 LSB | 0.184 LSB | 63% | extracted |
+| phase_margin | buffer loop gain with 2 pF, VIN 0.25, 0.55 and 0.85 V | at least 60 deg | 70.5 / 71.8 / 68.0 deg | 13% | schematic |
+| startup | bias within 5% after a 1 us ramp, a 1 ms ramp and from a stopped bias | at most 5 us | 1.11 / 1.11 / 1.01 us | 78% | extracted (1 us ramp), schematic (bias block) |
+| offset_trimmed | worst of 40 seeds at 27, -40 and 85 C, both rails at minimum and maximum | within 2 LSB | 0.96 / 0.90 / 0.82 LSB | 52% | extracted |
+| production_trim | share of 40 seeds passing at ss_cold | at least 0.95 | 1.00 | 5% | extracted |
+| supply_current | VDD and VDDH while converting at 1 MS/s, tt | at most 310 uA | 144.7 uA | 53% | extracted |
+| model_agreement | model against the analog core at the 30 boundary codes | within 0.25 LSB | 0.109 / 0.086 / 0.210 LSB | 16% | model against extracted |
+| model_bit_weights (project) | worst bit weight from binary, either array, tt | within 0.25 LSB | 0.010 LSB | 96% | extracted, cdac_pair alone |
+| logic_bench | failed checks of the self-checking bench | 0 | 0 | | RTL and model in Icarus |
+| logic_reset | outputs unknown after reset | 0 | 0 | | RTL in Icarus |
+| flow_route | violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
+| flow_slack_slow, flow_slack_fast | worst setup or hold slack with 5% derate | at least 0 ns | 0.378 / 0.131 ns (slow / fast) | | stock OpenROAD flow |
+| offset_untrimmed_sigma (stretch) | sigma of the untrimmed offset over 40 seeds at 27 C | below 2 LSB | 2.30 / 2.28 / 2.33 LSB, missed | | extracted |
+| inl_model (stretch) | full-code INL on the model, worst array, 40 seeds at tt | within 0.5 LSB | median 0.51 LSB, worst 1.26 LSB; 24 seeds over, missed | | model, block runs on extracted arrays |
+
+The crossed-supply run's waveform was read again after that CI run, once the hold measurement
+took back its fixed three-period lead-in: in the run itself the read failed on a window that
+started before the record (doc/design_notes.rst, hold windows after two periods). The sigma of
+the stretch row is taken over the seeds' untrimmed offsets, whose range is -6.2 to 5.4 LSB.
 
 The hold row keeps less than the 20% margin aimed at at ff_hot, where code 511 reads 0.42 LSB,
 and so does model agreement at ff_hot; doc/design_notes.rst says what sets each. The two
@@ -78,19 +104,44 @@ stretch rows are missed and gate nothing.
 
 ## Other figures
 
-OTHER_ROWS
+| figure | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|
+| VOUT at code 0 above VREFL | 4.29 LSB | 4.08 LSB | 4.62 LSB | extracted |
+| gain error of the line through codes 0 and 1023 | -1.03% | -0.94% | -1.15% | extracted |
+| boundary DNL across the arrays (code c-1 on one, c on the other) | 0.026 LSB | 0.065 LSB | 0.096 LSB | extracted |
+| difference between the arrays at one code | 0.056 LSB | 0.070 LSB | 0.014 LSB | extracted |
+| hold excursion at code 511 | 0.31 LSB | 0.22 LSB | 0.42 LSB | extracted |
+| hold excursion at code 512 after the idle array's s2 and s7 edges | 0.033, 0.034 LSB | 0.024, 0.024 LSB | 0.044, 0.044 LSB | extracted |
+| step at the buffer input per handover, to a and to b | 0.066, 0.003 LSB | 0.063, 0.003 LSB | 0.017, 0.005 LSB | extracted |
+| shift of the held output while the idle array takes a full-scale code | | 0.10 LSB | | extracted |
+| buffer unity-gain frequency | 5.0 MHz | 4.3 MHz | 5.9 MHz | schematic |
+| bias start-up: 1 us ramp, 1 ms ramp, stopped bias | 0.90, 0, 1.11 us | 1.05, 0, 1.11 us | 0.71, 0, 1.01 us | extracted, schematic |
+| current from VDD and VDDH at 1 MS/s | 144.7 uA (0.7 and 144.0 uA) | | | extracted |
+| current from the references (string and trim divider) | 313.3 uA | | | extracted |
+| buffer node beside the array, from 10 kHz | 27.4 fF | 27.5 fF | 27.3 fF | extracted |
+| each array's own top-plate capacitance | 4056 fF | 4444 fF | 3668 fF | extracted |
+
+The VDD current leaves out conv_ctrl, which runs in Icarus. A start-up figure of 0 means that the
+bias was running by the time VDDH reached 3.0 V. The hold row is set at code 511, where the idle
+array's own parasitics move by a segment at its reset and the charge reaches the taps that the
+active array shares, and at every code by what is left of the handover (doc/design_notes.rst,
+kick of the idle array).
 
 VOUT at code 0 sits 4.1 to 4.6 LSB above VREFL and the full scale is 0.9 to 1.1% short. Of this
 the references' own source impedance takes the larger part: their 313 uA through 10 Ohm at each
-end move VREFL up and VREFH down by 3.1 mV (5.3 LSB) each, the model bench's string run reads
-T0 at 0.25313 V and T16 at 0.84687 V at tt, which is 5.3 LSB of offset and 1.06% of gain. The
-rest, about -1 LSB, is the macro's own: the reset charge captured on the top plate (about
--0.8 LSB at the bottom of the string) and the buffer's offset (about -0.3 LSB at tt).
+end move VREFL up and VREFH down by 3.1 mV (5.3 LSB) each. The model bench's string run in the
+same CI run reads T0 at 0.25313 V and T16 at 0.84687 V at tt, which is 5.3 LSB of offset and
+1.06% of gain. The rest, about -1 LSB, is the macro's own: the reset charge captured on the top
+plate (-1.99 fC on 4056 fF, -0.84 LSB at the bottom of the string) and the buffer's offset
+(-0.16 mV, -0.27 LSB, at tt).
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise
 on the held output path (bias, buffer and trim, with 4 pF of array at the buffer input) from
-1 kHz to 100 MHz: NOISE_FIGURE at VOUT at tt. The kT/C that the reset samples onto the 4 pF top
-plate, 32 uV rms (0.055 LSB), is not in a .noise run and adds to it.
+1 kHz to 100 MHz and reads 156 uV rms (0.27 LSB) at VOUT at tt, 0.22 LSB at ss_cold and
+0.31 LSB at ff_hot (`signoff sim signoff/bacorda.toml noise` at each corner on the tree of this
+datasheet, schematic). The kT/C that
+the reset samples onto the 4 pF top plate, 32 uV rms (0.055 LSB), is not in a .noise run and
+adds to it. The stretch row vout_noise_estimate holds it to 0.5 LSB at every corner.
 
 ## Offset and trim
 
@@ -101,9 +152,21 @@ trim) at code 512 and reads one array after each change, the one prepared at the
 The trim step comes from operating points of the bias, buffer and trim block at +15 and -15
 steps at each temperature, in the same sample.
 
-TRIM_ROWS
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| untrimmed offset, range | -6.01 to 5.34 LSB | -5.88 to 5.36 LSB | -6.18 to 5.33 LSB | |
+| untrimmed offset, sigma | 2.30 LSB | 2.28 LSB | 2.33 LSB | 2 LSB (stretch, missed) |
+| trim code chosen | -6 to 7 steps | -6 to 7 steps | -6 to 7 steps | +-15 |
+| trimmed offset, worst over temperature and supply | 0.96 LSB | 0.90 LSB | 0.82 LSB | 2 LSB |
 
-PRODUCTION_TEXT
+The trim step, from operating points of bias, buffer and trim at +15 and -15 steps, is 0.503,
+0.502 and 0.501 mV at -40, 27 and 85 C at tt (`signoff sim signoff/bacorda.toml trim_step
+--corner tt` on the tree of this datasheet, schematic), a spread of 0.65%; the spread is 0.30%
+at ss_cold and 1.07% at ff_hot.
+
+The production trim at ss_cold passed all 40 seeds: trimmed offset at most 0.43 LSB, handover
+step at most 0.08 LSB, and boundary DNL from block runs of the string and both arrays at most
+0.065 LSB. No seed was out of the trim range.
 
 ## The model
 
@@ -120,12 +183,21 @@ fall on different arrays. INL on the model uses the same equation with each seed
 weights (the string and cdac_pair in that seed's mismatch draw); the reset charge is left out
 there, since it moves smoothly along the string.
 
-MODEL_ROWS
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| model against the analog core, worst of the 30 boundary codes | 0.11 LSB | 0.09 LSB | 0.21 LSB | 0.25 LSB |
+| bit weights against binary, worst bit of either array | 0.010 LSB | | | 0.25 LSB |
+| full-code INL on the model, 40 seeds | median 0.51 LSB, worst 1.26 LSB | | | 0.5 LSB (stretch) |
+
+The model reads low by 0.1 to 0.2 LSB at the bottom of the string and by less at the top, most at
+ff_hot; the analog core holds a little more than the block runs show, and the model bench says so
+code by code. INL on the model is set by the string's rppd mismatch.
 
 ## Conversion control
 
 conv_ctrl is synthesised and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.py)
-at 62.5 ns with a 5% derate: FLOW_TEXT The self-checking bench (tb/conv_ctrl_tb.sv) compares
+at 62.5 ns with a 5% derate: 241 cells in 9,253 um2 of core, no violation after detailed routing, and a worst slack of
+0.378 ns at the slow corner and 0.131 ns at the fast one, both hold (setup has 28.8 ns). The self-checking bench (tb/conv_ctrl_tb.sv) compares
 every output after every CLK edge, and just before the next, with the period above, checks that
 the model keeps the same SYNC and select and hands over each code in the next period, presents
 each code only from 5 ns before to 5 ns after its capture edge, and asserts reset in every state
@@ -145,7 +217,7 @@ kit's DRC and matches its schematic in LVS, and the project's script (`make rule
 
 ## Plots
 
-The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of RUN_NAME.
+The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of the full CI run of commit 22cd42a.
 
 ![Walking codes against the line](figures/function.png)
 
