@@ -35,12 +35,9 @@ areas and estimated wire loads. The function and start-up benches co-simulate co
 ngspice's d_cosim on Icarus; the other clocked benches drive the analog core with conv_ctrl's
 lines from an Icarus run of its RTL under the bench's own clock, reset and code, built by make.
 
-All figures are from the full CI run of commit 22cd42a (`bash .ci/run` on a fresh clone with an
-empty HOME, which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Its
-cdac_pair configuration ended SIGNOFF PASS. The bacorda configuration ended SIGNOFF FAIL on one
-read: the crossed-supply bench's waveform was measured with a hold window that started before its
-record, and the same waveform read again with the window restored gives the figure below
-(doc/design_notes.rst, hold windows after two periods); every other row passed.
+All figures are from the full CI run of commit 7993da2 (`bash .ci/run` on a fresh clone with an
+empty HOME, which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Both
+configurations ended SIGNOFF PASS; signoff/pending holds only the project's own open items.
 
 | row | figure | limit | tt / ss_cold / ff_hot |
 |---|---|---|---|
@@ -70,12 +67,12 @@ datasheet (doc/datasheet.md) gives every row with its margin, the other figures 
 and doc/crossings.md the blocks' shortest benches at the crossings of the supply, temperature
 and process ranges.
 
-That CI run took 19 minutes 22 seconds on this 8-core machine and 128 CPU minutes in all, as
+That CI run took 21 minutes 51 seconds on this 8-core machine and 138 CPU minutes in all, as
 .ci/run prints them with bash's `times`, against 150 CPU minutes budgeted; on a 2-core machine
-that comes to about 65 minutes. The whole circuit with co-simulated logic runs at 6.4 CPU
+that comes to about 70 minutes. The whole circuit with co-simulated logic runs at 6.4 CPU
 seconds per simulated microsecond (the function deck run alone at tt: 279 s for 43.5 us), and
 about a third less with the lines replayed (the settle deck at ss_cold: 58 s against 100 s for
-15.5 us). The longest runs are dnl at each corner (97.5 us, 7.5 to 8 minutes among eight jobs).
+15.5 us). The longest runs are dnl at each corner (97.5 us, 8 minutes among eight jobs).
 
 ## Ports
 

@@ -45,7 +45,8 @@ the start of period n+1; the buffer node keeps a share of the last code through 
 capacitance (27 to 34 fF beside the array's 3.7 to 4.0 pF), so the output is settled from the
 start of period n+2, when the second array carries the code. While RST_N is low both arrays are
 reset on VREFL and array a drives the buffer, so VOUT rests at VREFL; the first edge after
-release starts a period in s0.
+release starts a period in s0. conv_ctrl has no reset synchronizer: the chip's logic must release
+RST_N in step with CLK, and the flow times RST_N as an input on that clock.
 
 ## Operating conditions
 
@@ -63,7 +64,7 @@ and ff_hot (ff, 1.32 V, 3.6 V, 85 C, passives bcs).
 
 ## Figures against the specification
 
-Every figure below comes from the full CI run of commit 22cd42a (fresh clone, empty HOME, 8 cores). *Extracted* means the bench ran the netlist extracted from
+Every figure below comes from the full CI run of commit 7993da2 (fresh clone, empty HOME, 8 cores), which ended SIGNOFF PASS on both configurations. *Extracted* means the bench ran the netlist extracted from
 the drawn cdac_pair with every other block on its schematic (junction areas and estimated wire
 loads); *schematic* means no drawn block is in the bench; *model* means the real-number model. The
 whole-circuit function and start-up benches co-simulate conv_ctrl in ngspice's d_cosim; the
@@ -93,10 +94,8 @@ under the bench's own clock, reset and code. Margin is the share of the limit le
 | offset_untrimmed_sigma (stretch) | sigma of the untrimmed offset over 40 seeds at 27 C | below 2 LSB | 2.30 / 2.28 / 2.33 LSB, missed | | extracted |
 | inl_model (stretch) | full-code INL on the model, worst array, 40 seeds at tt | within 0.5 LSB | median 0.51 LSB, worst 1.26 LSB; 24 seeds over, missed | | model, block runs on extracted arrays |
 
-The crossed-supply run's waveform was read again after that CI run, once the hold measurement
-took back its fixed three-period lead-in: in the run itself the read failed on a window that
-started before the record (doc/design_notes.rst, hold windows after two periods). The sigma of
-the stretch row is taken over the seeds' untrimmed offsets, whose range is -6.2 to 5.4 LSB.
+The sigma of the stretch row is taken over the seeds' untrimmed offsets, whose range is -6.2 to
+5.4 LSB.
 
 The hold row keeps less than the 20% margin aimed at at ff_hot, where code 511 reads 0.42 LSB,
 and so does model agreement at ff_hot; doc/design_notes.rst says what sets each. The two
@@ -121,7 +120,8 @@ stretch rows are missed and gate nothing.
 | buffer node beside the array, from 10 kHz | 27.4 fF | 27.5 fF | 27.3 fF | extracted |
 | each array's own top-plate capacitance | 4056 fF | 4444 fF | 3668 fF | extracted |
 
-The VDD current leaves out conv_ctrl, which runs in Icarus. A start-up figure of 0 means that the
+The VDD current leaves out conv_ctrl, which runs in Icarus and has no power figure of its own in
+these benches. A start-up figure of 0 means that the
 bias was running by the time VDDH reached 3.0 V. The hold row is set at code 511, where the idle
 array's own parasitics move by a segment at its reset and the charge reaches the taps that the
 active array shares, and at every code by what is left of the handover (doc/design_notes.rst,
@@ -138,8 +138,7 @@ plate (-1.99 fC on 4056 fF, -0.84 LSB at the bottom of the string) and the buffe
 The noise is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise
 on the held output path (bias, buffer and trim, with 4 pF of array at the buffer input) from
 1 kHz to 100 MHz and reads 156 uV rms (0.27 LSB) at VOUT at tt, 0.22 LSB at ss_cold and
-0.31 LSB at ff_hot (`signoff sim signoff/bacorda.toml noise` at each corner on the tree of this
-datasheet, schematic). The kT/C that
+0.31 LSB at ff_hot (schematic). The kT/C that
 the reset samples onto the 4 pF top plate, 32 uV rms (0.055 LSB), is not in a .noise run and
 adds to it. The stretch row vout_noise_estimate holds it to 0.5 LSB at every corner.
 
@@ -160,9 +159,8 @@ steps at each temperature, in the same sample.
 | trimmed offset, worst over temperature and supply | 0.96 LSB | 0.90 LSB | 0.82 LSB | 2 LSB |
 
 The trim step, from operating points of bias, buffer and trim at +15 and -15 steps, is 0.503,
-0.502 and 0.501 mV at -40, 27 and 85 C at tt (`signoff sim signoff/bacorda.toml trim_step
---corner tt` on the tree of this datasheet, schematic), a spread of 0.65%; the spread is 0.30%
-at ss_cold and 1.07% at ff_hot.
+0.502 and 0.501 mV at -40, 27 and 85 C at tt (schematic), a spread of 0.65%; the spread is 0.30%
+at ss_cold and 1.07% at ff_hot (the project's row trim_step_flat holds it to 5%).
 
 The production trim at ss_cold passed all 40 seeds: trimmed offset at most 0.43 LSB, handover
 step at most 0.08 LSB, and boundary DNL from block runs of the string and both arrays at most
@@ -217,7 +215,7 @@ kit's DRC and matches its schematic in LVS, and the project's script (`make rule
 
 ## Plots
 
-The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of the full CI run of commit 22cd42a.
+The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of the full CI run of commit 7993da2.
 
 ![Walking codes against the line](figures/function.png)
 
