@@ -306,6 +306,17 @@ Model low by a third of an LSB at the bottom of the string
   0.17 LSB (model bench, tt, extracted cdac_pair). What is left is an offset of about 0.1 LSB and
   0.06 LSB between the arrays, about the handover step to array a that the hold bench reads.
 
+Model's memory of the last code too large at ff_hot
+  At ff_hot the model still read 0.27 LSB below the core at code 63, and 0.06 LSB more on every
+  code reached by a step of a segment than on one reached by a step of one LSB. The buffer node's
+  capacitance was read by AC at 1 MHz, where the loop gain is about 5 and the input pair's gate
+  does not yet follow its source; at 10 kHz it reads 27.3 fF against 30.9 fF, which is what a
+  settled handover shares. With it the model bench read 0.11, 0.09 and 0.21 LSB at tt, ss_cold
+  and ff_hot (full CI run of commit 7993da2). ff_hot keeps 16% of the limit, not 20%: there the
+  core reads 0.21 LSB above the model at the bottom of the string, falling to 0.06 LSB at the top,
+  on both arrays alike, and this run does not say which of the captured charge, the top plate's
+  leakage over the held period or the buffer's offset at temperature carries it.
+
 Array capacitance read through a closed reset switch
   The model's charge sharing needs each array's own top-plate capacitance, read as the AC
   current into the buffer node with that array handed over. With both reset switches closed, so
