@@ -356,6 +356,13 @@ Trim runs merged
   once a corner by a bench of its own. A sample takes three processes, and a 20 ns step limit in
   place of 10 ns read the same outputs within 0.1 uV in 7% less time.
 
+INL from AC bit weights
+  The first INL bench read each seed's bit weights as the AC division at the floating top plate
+  and left the reset charge out, so its figure came from no clocked run of the switches. It now
+  takes pedestals and weights from the same clocked run of cdac_pair alone as the model bench, in
+  the seed's mismatch draw, at about 4 s a seed; the first four seeds at tt read 0.01 to
+  0.05 LSB less than with the AC weights.
+
 Hold windows after two periods
   The hold bench was tried with two periods before the ten that it judges, for every code but the
   first. At ff_hot codes 526 and 544 then read 0.34 and 0.37 LSB against 0.25 and 0.28 LSB: the

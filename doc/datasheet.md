@@ -177,9 +177,10 @@ each tap level, the buffer node's capacitance and each array's own capacitance f
 10 kHz, and each array's pedestal at every segment and its bit weights from a transient of
 cdac_pair alone through the reset and connect sequence. It then compares the model with the
 analog core at every boundary code, each held for one period so that the two codes of a boundary
-fall on different arrays. INL on the model uses the same equation with each seed's taps and bit
-weights (the string and cdac_pair in that seed's mismatch draw); the reset charge is left out
-there, since it moves smoothly along the string.
+fall on different arrays. INL on the model uses the same equation with each seed's taps, pedestals and
+bit weights, from an operating point of the string and the clocked run of cdac_pair in that
+seed's mismatch draw; a held code reads the same on either array after its second handover, so
+the buffer node's capacitance and offset do not enter.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
