@@ -236,8 +236,8 @@ the drawn cdac_pair.
        10 ns steps, and read from the first period; the trim step is read at nominal VDDH only;
        KLU solves the transient decks. `set xtrtol=7` was measured and dropped, because with it
        (and with reltol 5e-4 as well) some whole-circuit runs stopped on a time step too small.
-     - CI prints its CPU time; the README gives the last figure. The full CI run of commit 7993da2
-       took 138 CPU minutes against 150 budgeted, once the analog benches replayed conv_ctrl's
+     - CI prints its CPU time; the README gives the last figure. The full CI run of commit 412a2a5
+       took 131 CPU minutes against 150 budgeted, once the analog benches replayed conv_ctrl's
        lines (R25); the run before those changes took 167.
    * - R23
      - The active output leans towards the next code through C_XY: 0.38 LSB at code 512 read while

@@ -35,7 +35,7 @@ areas and estimated wire loads. The function and start-up benches co-simulate co
 ngspice's d_cosim on Icarus; the other clocked benches drive the analog core with conv_ctrl's
 lines from an Icarus run of its RTL under the bench's own clock, reset and code, built by make.
 
-All figures are from the full CI run of commit 7993da2 (`bash .ci/run` on a fresh clone with an
+All figures are from the full CI run of commit 412a2a5 (`bash .ci/run` on a fresh clone with an
 empty HOME, which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Both
 configurations ended SIGNOFF PASS; signoff/pending holds only the project's own open items.
 
@@ -55,7 +55,7 @@ configurations ended SIGNOFF PASS; signoff/pending holds only the project's own 
 | supply_current | VDD and VDDH while converting at 1 MS/s | at most 310 uA | 144.7 uA at tt |
 | model_agreement | model against the analog core at the 30 boundary codes | within 0.25 LSB | 0.11 / 0.09 / 0.21 LSB |
 | model_bit_weights (project row) | worst bit weight against binary, cdac_pair alone | within 0.25 LSB | 0.010 LSB at tt |
-| inl_model (stretch) | full-code INL on the model, 40 seeds at tt | within 0.5 LSB | worst 1.26 LSB, median 0.51 LSB, missed |
+| inl_model (stretch) | full-code INL on the model, 40 seeds at tt | within 0.5 LSB | worst 1.22 LSB, median 0.49 LSB, missed |
 | logic_bench, logic_reset | failed checks; outputs unknown after reset | 0 | 0; 0 |
 | flow_route, flow_slack_slow, flow_slack_fast | conv_ctrl in the stock OpenROAD flow, 5% derate | 0; at least 0 ns | 0; 0.378 ns; 0.131 ns |
 
@@ -67,9 +67,9 @@ datasheet (doc/datasheet.md) gives every row with its margin, the other figures 
 and doc/crossings.md the blocks' shortest benches at the crossings of the supply, temperature
 and process ranges.
 
-That CI run took 21 minutes 51 seconds on this 8-core machine and 138 CPU minutes in all, as
+That CI run took 19 minutes 48 seconds on this 8-core machine and 131 CPU minutes in all, as
 .ci/run prints them with bash's `times`, against 150 CPU minutes budgeted; on a 2-core machine
-that comes to about 70 minutes. The whole circuit with co-simulated logic runs at 6.4 CPU
+that comes to about 66 minutes. The whole circuit with co-simulated logic runs at 6.4 CPU
 seconds per simulated microsecond (the function deck run alone at tt: 279 s for 43.5 us), and
 about a third less with the lines replayed (the settle deck at ss_cold: 58 s against 100 s for
 15.5 us). The longest runs are dnl at each corner (97.5 us, 8 minutes among eight jobs).

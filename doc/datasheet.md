@@ -64,7 +64,7 @@ and ff_hot (ff, 1.32 V, 3.6 V, 85 C, passives bcs).
 
 ## Figures against the specification
 
-Every figure below comes from the full CI run of commit 7993da2 (fresh clone, empty HOME, 8 cores), which ended SIGNOFF PASS on both configurations. *Extracted* means the bench ran the netlist extracted from
+Every figure below comes from the full CI run of commit 412a2a5 (fresh clone, empty HOME, 8 cores), which ended SIGNOFF PASS on both configurations. *Extracted* means the bench ran the netlist extracted from
 the drawn cdac_pair with every other block on its schematic (junction areas and estimated wire
 loads); *schematic* means no drawn block is in the bench; *model* means the real-number model. The
 whole-circuit function and start-up benches co-simulate conv_ctrl in ngspice's d_cosim; the
@@ -92,7 +92,7 @@ under the bench's own clock, reset and code. Margin is the share of the limit le
 | flow_route | violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
 | flow_slack_slow, flow_slack_fast | worst setup or hold slack with 5% derate | at least 0 ns | 0.378 / 0.131 ns (slow / fast) | | stock OpenROAD flow |
 | offset_untrimmed_sigma (stretch) | sigma of the untrimmed offset over 40 seeds at 27 C | below 2 LSB | 2.30 / 2.28 / 2.33 LSB, missed | | extracted |
-| inl_model (stretch) | full-code INL on the model, worst array, 40 seeds at tt | within 0.5 LSB | median 0.51 LSB, worst 1.26 LSB; 24 seeds over, missed | | model, block runs on extracted arrays |
+| inl_model (stretch) | full-code INL on the model, worst array, 40 seeds at tt | within 0.5 LSB | median 0.49 LSB, worst 1.22 LSB; 18 seeds over, missed | | model, block runs on extracted arrays |
 
 The sigma of the stretch row is taken over the seeds' untrimmed offsets, whose range is -6.2 to
 5.4 LSB.
@@ -186,11 +186,11 @@ the buffer node's capacitance and offset do not enter.
 |---|---|---|---|---|
 | model against the analog core, worst of the 30 boundary codes | 0.11 LSB | 0.09 LSB | 0.21 LSB | 0.25 LSB |
 | bit weights against binary, worst bit of either array | 0.010 LSB | | | 0.25 LSB |
-| full-code INL on the model, 40 seeds | median 0.51 LSB, worst 1.26 LSB | | | 0.5 LSB (stretch) |
+| full-code INL on the model, 40 seeds | median 0.49 LSB, worst 1.22 LSB | | | 0.5 LSB (stretch) |
 
 The model reads low by 0.1 to 0.2 LSB at the bottom of the string and by less at the top, most at
 ff_hot; the analog core holds a little more than the block runs show, and the model bench says so
-code by code. INL on the model is set by the string's rppd mismatch.
+code by code. The INL figures have not been split between the string's and the arrays' mismatch.
 
 ## Conversion control
 
@@ -216,7 +216,7 @@ kit's DRC and matches its schematic in LVS, and the project's script (`make rule
 
 ## Plots
 
-The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of the full CI run of commit 7993da2.
+The plots are drawn by `make figures` (tools/plot_figures.py) from the run folders of the full CI run of commit 412a2a5.
 
 ![Walking codes against the line](figures/function.png)
 
