@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= /usr/bin/python3
 
-CELLS = ref_string switch_tree cdac_pair level_shifter handover_driver buffer bias_betamult trim_idac
+CELLS = ref_string ref_coarse switch_tree coarse_tree cdac_pair level_shifter handover_driver buffer bias_betamult trim_idac
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists rtl clean
@@ -16,7 +16,7 @@ netlists: $(NETLISTS)
 cells/cdac_pair.sch: tools/gen_cdac_pair.py
 	$(PYTHON) tools/gen_cdac_pair.py > $@
 
-SCRIPTED_CELLS = ref_string switch_tree trim_idac
+SCRIPTED_CELLS = ref_string ref_coarse switch_tree coarse_tree trim_idac
 $(SCRIPTED_CELLS:%=cells/%.sch): cells/%.sch: tools/schematics/%.py tools/schematics/xschem.py
 	$(PYTHON) tools/schematics/$*.py > $@
 
@@ -33,7 +33,7 @@ build/rtl/conv_ctrl.vvp: rtl/conv_ctrl.sv rtl/conv_ctrl_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # the replayed benches carry conv_ctrl's lines from its RTL, so they are built with it
-REPLAYED = dnl settle hold hold_ends crossed supply
+REPLAYED = dnl dnl_upper settle hold hold_ends hold_reference crossed supply
 .PHONY: benches
 benches: $(REPLAYED:%=build/benches/%.sp)
 
@@ -42,6 +42,15 @@ $(REPLAYED:%=build/benches/%.sp) &: tools/gen_benches.py tools/logic_trace.py rt
 
 clean:
 	rm -rf build
+
+# every committed generated file against its generator's output
+.PHONY: check-generated
+check-generated:
+	$(PYTHON) tools/gen_cdac_pair.py > cells/cdac_pair.sch
+	@for cell in $(SCRIPTED_CELLS); do $(PYTHON) tools/schematics/$$cell.py > cells/$$cell.sch || exit 1; done
+	$(PYTHON) tools/gen_benches.py
+	@git diff --exit-code --stat -- cells benches || { echo "generated files differ from their generators' output"; exit 1; }
+	@test -z "$$(git status --porcelain --untracked-files=all -- cells benches)" || { git status --short -- cells benches; echo "generated files are not committed"; exit 1; }
 
 .PHONY: setup test main bench
 setup:
@@ -82,6 +91,11 @@ rules: build/layout/cdac_pair.gds
 .PHONY: crossings
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# held codes 511 and 512 at ff_hot through 10, 100 and 300 Ohm references, outside CI
+.PHONY: reference-sweep
+reference-sweep: all
+	$(PYTHON) tools/reference_sweep.py
 
 # the datasheet's plots, from the run folders of the last `signoff run signoff/bacorda.toml`
 RUNS = build/signoff/bacorda/spec

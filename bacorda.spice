@@ -10,13 +10,16 @@
 ain [CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 RST_N CLK]
 + [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rstn d_clk] to_logic
 actrl [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rstn d_clk]
-+ [d_hb5 d_hb4 d_hb3 d_hb2 d_hb1 d_hb0 d_lb5 d_lb4 d_lb3 d_lb2 d_lb1 d_lb0
++ [d_sc3 d_sc2 d_sc1 d_sc0 d_pb d_pa
++  d_hb5 d_hb4 d_hb3 d_hb2 d_hb1 d_hb0 d_lb5 d_lb4 d_lb3 d_lb2 d_lb1 d_lb0
 +  d_ha5 d_ha4 d_ha3 d_ha2 d_ha1 d_ha0 d_la5 d_la4 d_la3 d_la2 d_la1 d_la0
 +  d_sb3 d_sb2 d_sb1 d_sb0 d_sa3 d_sa2 d_sa1 d_sa0 d_rstb d_rsta d_sel d_sync] null conv_ctrl_sim
-aout [d_hb5 d_hb4 d_hb3 d_hb2 d_hb1 d_hb0 d_lb5 d_lb4 d_lb3 d_lb2 d_lb1 d_lb0
+aout [d_sc3 d_sc2 d_sc1 d_sc0 d_pb d_pa
++  d_hb5 d_hb4 d_hb3 d_hb2 d_hb1 d_hb0 d_lb5 d_lb4 d_lb3 d_lb2 d_lb1 d_lb0
 +  d_ha5 d_ha4 d_ha3 d_ha2 d_ha1 d_ha0 d_la5 d_la4 d_la3 d_la2 d_la1 d_la0
 +  d_sb3 d_sb2 d_sb1 d_sb0 d_sa3 d_sa2 d_sa1 d_sa0 d_rstb d_rsta d_sel d_sync]
-+ [hb5 hb4 hb3 hb2 hb1 hb0 lb5 lb4 lb3 lb2 lb1 lb0
++ [sc3 sc2 sc1 sc0 pb pa
++  hb5 hb4 hb3 hb2 hb1 hb0 lb5 lb4 lb3 lb2 lb1 lb0
 +  ha5 ha4 ha3 ha2 ha1 ha0 la5 la4 la3 la2 la1 la0
 +  sb3 sb2 sb1 sb0 sa3 sa2 sa1 sa0 rstb_q rsta_q sel_q sync_q] from_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -24,6 +27,7 @@ aout [d_hb5 d_hb4 d_hb3 d_hb2 d_hb1 d_hb0 d_lb5 d_lb4 d_lb3 d_lb2 d_lb1 d_lb0
 .model conv_ctrl_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/conv_ctrl.vvp"] delay=50p
 
 xcore VDD VDDH VSS VREFH VREFL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SYNC VOUT
++ sc3 sc2 sc1 sc0 pb pa
 + hb5 hb4 hb3 hb2 hb1 hb0 lb5 lb4 lb3 lb2 lb1 lb0
 + ha5 ha4 ha3 ha2 ha1 ha0 la5 la4 la3 la2 la1 la0
 + sb3 sb2 sb1 sb0 sa3 sa2 sa1 sa0 rstb_q rsta_q sel_q sync_q bacorda_core
@@ -31,6 +35,7 @@ xcore VDD VDDH VSS VREFH VREFL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SYNC VOUT
 
 * everything that the logic drives; the replayed benches drive its logic lines from conv_ctrl's RTL run
 .subckt bacorda_core VDD VDDH VSS VREFH VREFL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SYNC VOUT
++ sc3 sc2 sc1 sc0 pb pa
 + hb5 hb4 hb3 hb2 hb1 hb0 lb5 lb4 lb3 lb2 lb1 lb0
 + ha5 ha4 ha3 ha2 ha1 ha0 la5 la4 la3 la2 la1 la0
 + sb3 sb2 sb1 sb0 sa3 sa2 sa1 sa0 rstb_q rsta_q sel_q sync_q
@@ -58,6 +63,23 @@ xsb2n s2nb sb2 VDD VSS sg13g2_inv_1
 xsb2t s2b s2nb VDD VSS sg13g2_inv_1
 xsb3n s3nb sb3 VDD VSS sg13g2_inv_1
 xsb3t s3b s3nb VDD VSS sg13g2_inv_1
+
+* coarse tree drivers
+xsc0n s0nc sc0 VDD VSS sg13g2_inv_1
+xsc0t s0c s0nc VDD VSS sg13g2_inv_1
+xsc1n s1nc sc1 VDD VSS sg13g2_inv_1
+xsc1t s1c s1nc VDD VSS sg13g2_inv_1
+xsc2n s2nc sc2 VDD VSS sg13g2_inv_1
+xsc2t s2c s2nc VDD VSS sg13g2_inv_1
+xsc3n s3nc sc3 VDD VSS sg13g2_inv_1
+xsc3t s3c s3nc VDD VSS sg13g2_inv_1
+
+* bus mux drivers
+* the fine side's dummy takes its gates from the same pair in antiphase, so it cancels in time
+xpan prena pa VDD VSS sg13g2_inv_1
+xpat prea prena VDD VSS sg13g2_inv_1
+xpbn prenb pb VDD VSS sg13g2_inv_1
+xpbt preb prenb VDD VSS sg13g2_inv_1
 
 * bottom-plate drivers, array a
 xla0n blna0 la0 VDD VSS sg13g2_inv_1
@@ -120,12 +142,20 @@ xlsrb rstb_d rst_b rst_bn VDD VDDH VSS level_shifter
 xlssel sel_d sel_h seln_h VDD VDDH VSS level_shifter
 xho sel_h seln_h ho_a hon_a ho_b hon_b VDDH VSS handover_driver
 
-* string and trees
+* fine string and the two arrays' trees with their bus muxes
 xstring VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VREFH VSS ref_string
 xtreea VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VREFH
-+ s0a s0na s1a s1na s2a s2na s3a s3na lo_a hi_a VDD VSS switch_tree
++ s0a s0na s1a s1na s2a s2na s3a s3na prea prena lo_c hi_c lo_a hi_a VDD VSS switch_tree
 xtreeb VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VREFH
-+ s0b s0nb s1b s1nb s2b s2nb s3b s3nb lo_b hi_b VDD VSS switch_tree
++ s0b s0nb s1b s1nb s2b s2nb s3b s3nb preb prenb lo_c hi_c lo_b hi_b VDD VSS switch_tree
+
+* coarse string and its tree, seen only by the idle array
+xcoarse VREFL p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 VREFH VSS ref_coarse
+xtreec VREFL p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 VREFH
++ s0c s0nc s1c s1nc s2c s2nc s3c s3nc lo_c hi_c VDD VSS coarse_tree
+* coarse buses to both muxes, about 150 um of Metal2 each
+xwlc lo_c VSS cparasitic C=15f
+xwhc hi_c VSS cparasitic C=15f
 
 * arrays
 xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b rst_an rst_bn ho_a hon_a ho_b hon_b

@@ -3,13 +3,16 @@
 .param vdd=1.2 vddh=3.3
 * 0 the whole circuit on a 1 us ramp, 1 the bias block on a 1 ms ramp, 2 the bias block stopped on a steady supply
 .param startcase=0
+* start of both ramps; each case writes the moment that it is counted from beside its record
+.param start=0
+.csparam start={start}
 
 .if (startcase == 0)
-vvdd vdd_s 0 pwl(0 0 1u {vdd})
-vvddh vddh_s 0 pwl(0 0 1u {vddh})
+vvdd vdd_s 0 pwl({start} 0 {start+1u} {vdd})
+vvddh vddh_s 0 pwl({start} 0 {start+1u} {vddh})
 .elseif (startcase == 1)
-vvdd vdd_s 0 pwl(0 0 1m {vdd})
-vvddh vddh_s 0 pwl(0 0 1m {vddh})
+vvdd vdd_s 0 pwl({start} 0 {start+1m} {vdd})
+vvddh vddh_s 0 pwl({start} 0 {start+1m} {vddh})
 .else
 vvdd vdd_s 0 {vdd}
 vvddh vddh_s 0 {vddh}
@@ -27,12 +30,12 @@ vrefl vrefl_s 0 0.25
 rrefl vrefl_s vrefl 10
 
 .if (startcase == 0)
-* clock starts once the core rail is up; reset releases at 1.5 us
-vclk clk_s 0 pulse(0 {vdd} 1.03025u 2n 2n 29.25n 62.5n)
+* clock starts once the core rail is up; reset releases 1.5 us after the ramp starts
+vclk clk_s 0 pulse(0 {vdd} {start+1.03025u} 2n 2n 29.25n 62.5n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vrst rst_s 0 pwl(0 0 {start+1.5u} 0 {start+1.501u} {vdd})
 rrst rst_s rst_n 1k
-vcode9 code9_s 0 pwl(0 0 1u 0 1.001u {vdd})
+vcode9 code9_s 0 pwl(0 0 {start+1u} 0 {start+1.001u} {vdd})
 rcode9 code9_s code9 1k
 vcode code0 0 0
 vtrim0 trim0 0 0
@@ -71,6 +74,7 @@ let drop = v(vddh) - v(xdut.xcore.xbias.nbias)
 let supply = v(vddh)
 linearize supply drop
 wrdata bias_ramp_1us.txt supply drop
+print start > bias_ramp_1us_start.txt
 
 * bias block, 1 ms ramp
 * every case keeps the sparse solver: with KLU the time step collapsed on the decoupled VDD at
@@ -87,6 +91,7 @@ let drop = v(vddh) - v(xbias.nbias)
 let supply = v(vddh)
 linearize supply drop
 wrdata bias_ramp_1ms.txt supply drop
+print start > bias_ramp_1ms_start.txt
 
 * bias block, stopped and released
 * KLU and the default 100 Newton iterations miss the held operating point at some corners
@@ -101,5 +106,8 @@ let drop = v(vddh) - v(xbias.nbias)
 let supply = v(vddh)
 linearize supply drop
 wrdata bias_stopped.txt supply drop
+* released when the transient starts
+let start = time[0]
+print start > bias_stopped_start.txt
 .endc
 .end

@@ -167,3 +167,13 @@ C {lab_wire.sym} 2020 540 0 1 {name=l10 sig_type=std_logic lab=n6}
 C {lab_pin.sym} 2080 480 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 140 360 0 0 {name=l12 sig_type=std_logic lab=nstart}
 C {lab_pin.sym} -60 480 0 0 {name=l13 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/cap_cpara.sym} 1700 640 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1700 610 0 0 {name=l30 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1700 670 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2180 640 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2180 610 0 0 {name=l32 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2180 670 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {routing to the buffer
+cascodes beside VBP,
+100 um of Metal2} 1720 610 0 0 0.2 0.2 {}
+T {as C5, beside VBN} 2200 610 0 0 0.2 0.2 {}

@@ -3,7 +3,9 @@ Design notes
 
 Each entry is a failure met while the design was built, with its cause and the fix. A figure
 from the first cut comes from the schematic with estimated wire loads; later figures say whether
-they come from the schematic or from the netlist extracted from the drawn cdac_pair.
+they come from the schematic or from the netlist extracted from the drawn cdac_pair. Where a later
+build changed a size, the entry says which build its figures belong to and gives the current size
+as the schematic has it.
 
 Bias and buffer
 ---------------
@@ -29,16 +31,22 @@ Bias that started only on a ramp
 Folding sinks in triode
   The first sinks (40 um / 8 um over a 0.35 V degeneration drop) ran at Vds 0.38 V against a
   Vdsat of 0.375 V. They were widened to 60 um / 6 um, the degeneration cut to 0.2 V, and the
-  NMOS cascodes doubled to 20 um.
+  NMOS cascodes doubled to 20 um. These are the sizes of the first build. The sinks are now
+  160/4 um over about 0.1 V of degeneration (2.25 kOhm at 43.75 uA) and the cascodes 60/1 um (see
+  output device out of saturation at the bottom of the range).
 
 Phase margin of 61 degrees at ff_hot
   The long PMOS mirror (16 um / 8 um) put about 1 pF on its gate node, a pole near 5 MHz. The
   mirror was cut to 12 um / 6 um and the zero-nulling resistor raised from 6 kOhm to 8 kOhm,
-  which gives 72 to 76 degrees at every corner and at both ends of the input range.
+  which gave 72 to 76 degrees at every corner and at both ends of the input range in the first
+  build. The mirror is still 12 um / 6 um. The zero-nulling resistor is now 4.3 kOhm (rppd
+  1 x 16.37 um), set when the output device was widened (see output device out of saturation at
+  the bottom of the range).
 
 Slew of 2.9 V/us at ss_cold
   With Cc = 4 pF the tail current slewed the first stage too slowly. Cc was cut to 3 pF, which
-  gives 4.0 V/us at ss_cold with the phase margin still above 72 degrees.
+  gave 4.0 V/us at ss_cold with the phase margin still above 72 degrees. Cc is still 3 pF
+  (cap_cmim 44.72 um square), and the slew and margin figures are those of the first build.
 
 Trim step 6% high, with 2.4% drift over temperature
   The trim units and the input pair had different finger widths, so their narrow-width
@@ -53,11 +61,16 @@ Input pair starved at the bottom of the range at ff_hot
   The constant-gm current rises by 40% at ff_hot, which lifted the folding nodes and left the
   pair at Vsd 0.33 V against a Vdsat of 0.32 V at VIN = 0.25 V, with -0.64 mV of systematic
   offset. The sink degeneration went from 6.86 kOhm to 4.5 kOhm, the output NMOS from 4 um to
-  6 um and the VCP diode from 1 um to 1.6 um. The systematic offset is now under 0.15 mV.
+  6 um and the VCP diode from 1 um to 1.6 um. The systematic offset was then under 0.15 mV. These
+  are the sizes of the first build. The degeneration is now 2.25 kOhm and the output NMOS
+  48/1 um (see output device out of saturation at the bottom of the range), and the VCP diode is
+  still 1.6 um.
 
 Offset sigma of 1.17 mV
   About 0.6 mV came from the mismatch of 2 um wide rppd degeneration resistors. Widening them to
-  4 um brought the sigma to 1.00 mV over 30 seeds at tt.
+  4 um brought the sigma to 1.00 mV over 30 seeds at tt. The 4 um width and the sigma belong to
+  the first build. The degeneration resistors are now 6 um wide (rppd 6 x 51.71 um, 2.25 kOhm),
+  resized with the sinks under the wider output device.
 
 String, trees and arrays
 ------------------------
@@ -78,19 +91,25 @@ Compression by the top-plate parasitic
   With a full 62.5 fF termination unit the boundary DNL was 0.37 LSB at tt, because the array's
   own top-plate parasitic is about 23.3 fF (0.58% of C_total: straps and shield 18 fF, C_XY 3 fF,
   switch junctions 2 fF), over its 0.4% share. The termination unit was made smaller by the
-  nominal C_p (5.06 um square, 39.2 fF). The remaining compression is under 0.015 LSB at every
-  corner. The termination must be trimmed again against the extracted C_p.
+  nominal C_p (5.06 um square, 39.2 fF). The remaining compression was under 0.015 LSB at every
+  corner. That unit and these figures belong to the first build, on the schematic. The
+  termination was later trimmed against the extracted C_p to 3.4 um, 17.9 fF (see termination
+  against the extracted top-plate parasitic).
 
 Tree sizing
   The first trees (6, 8, 12 and 16 um by level) connected in 70 ns at ss_cold, far inside the
-  437 ns connect phase. They were cut to 4, 6, 8 and 12 um, which lowers the tap and gate load
-  by 30% and still connects within 91 ns.
+  437 ns connect phase. They were cut to 4, 6, 8 and 12 um, which lowered the tap and gate load
+  by 30% and still connected within 91 ns. These figures describe the tree before the bus mux was
+  added. The tree keeps its 4, 6, 8 and 12 um levels, and each switch_tree now ends in a bus mux
+  of 0.5 um long TGs (fine side 1 um, a half-size dummy of 0.5 um and coarse side 0.8 um) that
+  puts the bus on the coarse tree from s1 to s10 and back on the fine tree at s11.
 
 Leakage offset on the buses at ff_hot
   Subthreshold leakage of the off branches of a tree flows through its on path and leaves a
   static offset of 0.093 LSB at segment 0, falling to zero at segment 15, and changing by at
   most 0.013 LSB between segments. It is left in the design and belongs in the model's tap
-  parameters.
+  parameters. These figures were read on the first build, with a string of 245 ohm units and no
+  bus mux.
 
 Level shifters and handover driver
 ----------------------------------
@@ -143,7 +162,8 @@ Simulation rate
   each iteration evaluates about 600 PSP transistors. With KLU as the solver the function deck of
   the last full CI run takes 6.4 CPU seconds per simulated microsecond, run alone at tt; a
   maximum step of 20 or 40 ns in place of 10 ns cut the time points by 1% and the time by 4% at most,
-  since the truncation error at trtol 1 sets the step.
+  since the truncation error at trtol 1 sets the step. These figures are of the build before the
+  coarse string, its coarse_tree (120 transistors) and the two bus muxes (12 each) were added.
 
 Co-simulation port width
   ngspice's Icarus bridge keeps each Verilog port in one 32-bit word, and a 36-bit output port
@@ -157,19 +177,21 @@ Settling reference taken in the wrong period
   through C_XY (3 fF estimated, 0.075% of C_total) and moved the output by about 0.77 LSB, so
   the measured settling never ended. The final value is now read in the period before, when
   both arrays carry the same code. The coupling itself stays in the design and is what C_XY
-  is budgeted against.
+  is budgeted against. The 3 fF was the first build's estimate, and the drawn core extracts about
+  0.1 fF (see benches over the limit of one run).
 
 Handover glitch at VOUT
   The first hold run at tt gave 1.67 LSB against 0.5 LSB, with a spike of about 1.5 LSB, under
   1 ns wide, at each handover. During the float the buffer node dips by about 14 mV (24 LSB), and
   the input pair's gate-source capacitance (30 um by 3 um devices) carries that dip through the
   common source to the feedback gate, which is VOUT. An rppd in series with the input gate now
-  filters the glitch before the pair. It carries no DC current, so it adds no offset. In a
-  4.6 us run at code 0 the worst excursion fell from 1.64 LSB to 0.54 LSB with 20 kOhm and to
-  0.39 LSB with 40 kOhm. The resistor is not wholly outside the loop, because at the loop's
-  unity-gain frequency the pair's Cgs lets the common source move the input gate, and 40 kOhm
-  took the phase margin from 72 to 60 degrees at ff_hot. 20 kOhm was kept, with 65.5 degrees
-  there. Its thermal noise, about 18 nV per root hertz, is an estimate and adds roughly 0.09 LSB
+  filters the glitch before the pair. It carries no DC current, so it adds no offset. In a 4.6 us
+  run at code 0 the worst excursion fell from 1.64 LSB to 0.54 LSB with 20 kOhm and to 0.39 LSB
+  with 40 kOhm. The resistor is not wholly outside the loop, because at the loop's unity-gain
+  frequency the pair's Cgs lets the common source move the input gate, and 40 kOhm took the phase
+  margin from 72 to 60 degrees at ff_hot. 20 kOhm was kept, with 65.5 degrees there. These margins
+  are those of the build with the 8 kOhm zero-nulling resistor, before the output device was
+  widened. Its thermal noise, about 18 nV per root hertz, is an estimate and adds roughly 0.09 LSB
   rms over the buffer's bandwidth. The glitch itself was made by the dummies of the incoming
   switch, which released their charge one inverter before the switch conducted; the dummies now
   follow their own switch gate (see the kick of the idle array, attempt 2). What is left is the
@@ -270,19 +292,48 @@ Kick of the idle array through the shared taps
      0.42 LSB at code 511, 0.28 LSB at 544 and 0.21 to 0.22 LSB at the other codes, where what
      is left comes at the handover (a dip of about 80 mV for under 0.1 ns at the buffer node).
 
-  Code 511 keeps less than the 20% margin at ff_hot: the charge of the idle array's parasitics
-  at s2 and the handover residual set it.
+  With the 2 kOhm string, code 511 kept less than the 20% margin at ff_hot, and the charge of
+  the idle array's parasitics at s2 and the handover residual set it. The string of attempt 3
+  belongs to that build. The fine string is now 8 kOhm in 500 ohm units (rppd 3.9 x 7.24 um,
+  75 uA from the references). The idle array's buses are put on a private 32 kOhm coarse string,
+  ref_coarse, through a coarse_tree of 6 um switches and the bus mux in each switch_tree from s1
+  to s10, and go back to the fine tree at s11, so the fine taps supply only the residual.
+
+Bus mux balanced on a 1 pF bus
+  The first bus mux (fine side 2 um, dummy 1 um, coarse side 2.2 um) was balanced on a block
+  bench with 1 pF on each bus, where the charges at s1 and s11 came to under 0.5 fC. In the hold
+  bench at ff_hot on the extracted arrays the s11 edge still moved T8 by 2.7 LSB and VOUT by
+  0.13 LSB at code 512. At array code 0 the bus sees only the top plate's parasitic in series
+  with the array, about 0.2 pF, so less of the coarse side's charge stays on the bus when it
+  opens and the fine side draws the difference from the taps. The share moves with the code, so
+  no width balances every code. Every mux device was made smaller instead. Short runs of codes
+  512, 526, 544, 43 and 981 on the extracted arrays gave an s11 excursion at VOUT of 0.06 LSB with
+  a 1.2 um coarse side, 0.03 LSB with 1.0 um and under 0.01 LSB with 0.8 um at ff_hot (fine side
+  1 um, dummy 0.5 um), and at most 0.04 LSB at ss_cold with 0.8 um. A 0.6 um coarse side
+  overshot to 0.04 LSB at codes 526 and 544.
+
+Coarse connect slower than planned
+  The plan gives the coarse bus a time constant of about 35 ns, so that the connect settles to
+  1 mV within s9 and s10 at ss_cold. The coarse string alone looks like about 16 kOhm at
+  mid-string, since both buses draw on neighbouring taps, and a block bench of coarse_tree and
+  the mux with 1 pF on each bus gave 47 to 48 ns at P9 to P11 with a 2.2 um coarse side, and
+  1 mV after 185 ns at segment 10 with the 0.8 um coarse side against the 125 ns of s9 and s10.
+  What is left at s11 is drawn from the fine taps, and the fine side settles it within s11 to
+  s15. In the hold bench's short runs at ss_cold the s11 excursion at VOUT stays at 0.04 LSB or
+  less. A stiffer coarse string would cost reference current, which is held at 120 uA.
 
 Supply steps read on an array that held through them
   At ff_hot the trimmed offset of one seed reached 2.10 LSB against 2 LSB. The trim runs stepped
   both rails in the middle of a period and read the array that had held its charge through the
   step: a VDDH step of 0.6 V reaches that floating top plate through the handover switch's gate
-  and moved the reading by about 1.5 LSB, which the arrays prepared after the step do not show.
-  A step now ramps just after a handover, so the idle array takes its charge at the new supplies
+  and moved the reading by about 1.5 LSB, which the arrays prepared after the step do not show. A
+  step now ramps just after a handover, so the idle array takes its charge at the new supplies
   before it is read, and the array held through the step is not read. The same seed then reads
-  0.82 LSB at worst. The runs read both rails at their minimum and at their maximum: after the
-  arrays had taken their charge at each pair, the offset fell by 0.4 LSB for VDDH 3.0 to 3.6 V
-  and by 0.1 LSB for VDD 1.08 to 1.32 V (that seed at 85 C), so the crossed pairs lie between.
+  0.82 LSB at worst, with each further supply pair read on one array. The runs read both rails at
+  their minimum and at their maximum: after the arrays had taken their charge at each pair, the
+  offset fell by 0.4 LSB for VDDH 3.0 to 3.6 V and by 0.1 LSB for VDD 1.08 to 1.32 V (that seed at
+  85 C), so the crossed pairs lie between. The trim runs now hold each further supply pair for
+  three periods and read the last two, one on each array (see trim runs merged).
 
 Trim step the same at every temperature
   The first trim-step run changed the temperature with an option inside one control block after
@@ -350,11 +401,14 @@ Whole-circuit time spent on clock edges
 
 Trim runs merged
   Each trim sample ran seven ngspice processes. The -40 C and 85 C runs of the output path are
-  now one deck with two transients, the temperature set by ``option temp`` before each; the 27 C
-  run after the trim reads one array at nominal supplies, as every other reading does; and the
-  trim step, which stayed between 0.498 and 0.509 mV over 120 seeds at the three corners, is read
-  once a corner by a bench of its own. A sample takes three processes, and a 20 ns step limit in
-  place of 10 ns read the same outputs within 0.1 uV in 7% less time.
+  now one deck with two transients, the temperature set by ``option temp`` before each. The trim
+  step, which stayed between 0.498 and 0.509 mV over 120 seeds at the three corners, is read once
+  a corner by a bench of its own. A sample takes three processes, and a 20 ns step limit in place
+  of 10 ns read the same outputs within 0.1 uV in 7% less time. In that build the 27 C run after
+  the trim read one array at nominal supplies, as every other reading did. The trim bench now
+  reads both arrays at every supply and temperature point, each after it has taken its charge
+  there, and judges the worse of the two. The trim search takes the mean of the two arrays, as
+  the production trim does.
 
 INL from AC bit weights
   The first INL bench read each seed's bit weights as the AC division at the floating top plate
@@ -362,6 +416,18 @@ INL from AC bit weights
   takes pedestals and weights from the same clocked run of cdac_pair alone as the model bench, in
   the seed's mismatch draw, at about 4 s a seed; the first four seeds at tt read 0.01 to
   0.05 LSB less than with the AC weights.
+
+Whole-circuit CPU after two-step charging
+  The coarse string, the coarse tree and the two bus muxes raised the replayed whole-circuit
+  rate by 27% (the settle deck at tt, 185 s against 146 s run side by side on the same machine),
+  and reading both arrays in the trim bench added 25% to 48% to each sample (Newton iterations
+  19,611 against 28,964 at tt). Against the CPU total of the previous build (131 minutes) that
+  came to about 165 minutes. The replayed decks had kept trtol at 1, as the co-simulation forces
+  it, although no XSPICE device is left in them. At the default of 7 a short run of codes 981
+  and 43 at ff_hot took 85 s against 152 s, the hold figure moved by 0.004 LSB and the outputs
+  at the period ends by up to 0.02 LSB. trtol 3 saved 18%. Runs at ss_cold and at VDD 1.08 V
+  with VDDH 3.6 V completed at trtol 7. The replayed decks now keep the default; the function
+  and start-up decks keep the co-simulation's 1.
 
 Hold windows after two periods
   The hold bench was tried with two periods before the ten that it judges, for every code but the

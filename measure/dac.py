@@ -80,26 +80,37 @@ def start_time(times, values, band, working):
     return last
 
 
-def start_after_supply(times, supply, values, least, band, working, tail, stopped=False):
-    """Time from the supply's first reaching least until a bias reading last lies outside band (a share)
-    of its final value, or zero if it has settled by then.
+def start_after_supply(times, supply, values, start, least, band, working, tail, stopped=False):
+    """Time from start, where the supply ramp begins or a stopped bias is released, until a bias
+    reading last lies outside band (a share) of its final value.
 
-    The record must run on for tail after that moment, so a bias that never starts (a final reading
-    below working) reads the rest of the record, longer than the limit. A stopped case is released at
-    the record's start, so there its supply must already be up and its bias reading stopped.
+    The record must run on for tail after the supply first reaches least, so a bias that never starts
+    (a final reading below working) reads the rest of the record, longer than the limit. Before a
+    ramp's start the supply stands still, under least; a stopped bias is released with its supply up
+    and its reading stopped.
     """
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"the start at {start:.4g} s lies outside the record ({times[0]:.4g} to {times[-1]:.4g} s)")
     # the source impedance may keep a settled supply up to 1 mV under its set value
     ready = least - 1e-3
     if supply[-1] < ready:
         raise MeasureError(f"the supply ends at {supply[-1]:.4g} V, under its minimum {least:.4g} V")
-    start = next(time for time, volt in zip(times, supply) if volt >= ready)
-    if times[-1] - start < tail:
-        raise MeasureError(f"the record ends {(times[-1] - start) * 1e6:.3g} us after the supply is up, "
+    up = next(time for time, volt in zip(times, supply) if time >= start and volt >= ready)
+    if times[-1] - up < tail:
+        raise MeasureError(f"the record ends {(times[-1] - up) * 1e6:.3g} us after the supply is up, "
                            f"under {tail * 1e6:.3g} us")
-    if stopped and start > times[0]:
-        raise MeasureError("the supply is not up when the stopped bias is released")
-    if stopped and abs(values[0]) >= working:
-        raise MeasureError(f"the bias reads {values[0]:.4g} at release, so it was not held stopped")
+    at_start = at(times, supply, start)
+    if stopped:
+        if at_start < ready:
+            raise MeasureError("the supply is not up when the stopped bias is released")
+        if abs(at(times, values, start)) >= working:
+            raise MeasureError(f"the bias reads {at(times, values, start):.4g} at release, so it was not held stopped")
+    else:
+        if at_start >= ready:
+            raise MeasureError(f"the supply is already up at the start of its ramp, {start * 1e6:.4g} us")
+        before = [volt for time, volt in zip(times, supply) if time <= start] + [at_start]
+        if max(before) - min(before) > 1e-3:
+            raise MeasureError(f"the supply moves before the start of its ramp, {start * 1e6:.4g} us")
     final = values[-1]
     if abs(final) < working:
         return times[-1] - start

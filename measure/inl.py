@@ -27,6 +27,7 @@ def string_taps(env, folder):
     """Taps of the sample's string with bias, buffer and trim on the references."""
     lines = [*header(env, "bacorda string taps"), "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", *references(),
              "xstring " + " ".join(NODES) + " 0 ref_string",
+             "xcoarse vrefl " + " ".join(f"p{k}" for k in range(1, 16)) + " vrefh 0 ref_coarse",
              "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
              "vbuf buffer_in 0 0.55",
              "xbuf buffer_in vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",

@@ -150,30 +150,32 @@ def trim_steps():
     return found
 
 
-def path_deck(name, temperatures, trim, supplies, both_arrays=True):
+def path_deck(name, temperatures, trim, supplies):
     """A mid-scale run of the output path alone: string, arrays with their reset and handover
     switches, shifters, handover driver, bias, buffer and trim. At code 512 the trees and the bottom
     plates stand still, so they are left out, while the reset, connect and handover sequence runs
-    as in the whole circuit from sources that stand for the control logic.
+    as in the whole circuit from sources that stand for the control logic. Each supply pair is read
+    at the end of two periods in a row, one on each array.
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     # the run starts from its operating point, with the bias running and both arrays in reset, and
     # the array that drives the first period is released at s7 of the period before
     start = START
-    end = start + (2 if both_arrays else 1) * PERIOD
-    samples = [end - PERIOD - 5e-9, end - 5e-9] if both_arrays else [end - 5e-9]
+    end = start + 2 * PERIOD
+    samples = [end - PERIOD - 5e-9, end - 5e-9]
     vdd_points, vddh_points = [(0, supplies[0][0])], [(0, supplies[0][1])]
     # a supply step ramps over 100 ns just after a handover and before the idle array's reset, so
-    # that array takes its charge at the new supplies and is read at the end of the period that it
-    # drives. The array held through the step is not read: the step reaches its floating top plate
+    # that array takes its charge at the new supplies, and the other array takes it in the next
+    # period. The array held through the step is not read: the step reaches its floating top plate
     # through the handover switch's gate (about 1.5 LSB for 0.6 V of VDDH at ff_hot), which says
-    # nothing of the offset once the supply has moved
+    # nothing of the offset once the supply has moved. So each further pair takes three periods,
+    # the last two read
     for vdd, vddh in supplies[1:]:
         vdd_points += [(end + 20e-9, vdd_points[-1][1]), (end + 120e-9, vdd)]
         vddh_points += [(end + 20e-9, vddh_points[-1][1]), (end + 120e-9, vddh)]
-        end += 2 * PERIOD
-        samples.append(end - 5e-9)
+        end += 3 * PERIOD
+        samples += [end - PERIOD - 5e-9, end - 5e-9]
     select, reset_a, reset_b = [(0, 0)], [(0, 1)], [(0, 1)]
 
     # the shifters take their inputs from kit buffers as in the whole circuit: driven straight from a
@@ -207,6 +209,8 @@ def path_deck(name, temperatures, trim, supplies, both_arrays=True):
         f'.include "{env["SIGNOFF_NETLIST"]}"',
         *rails(vdd_points, vddh_points),
         "xstring vrefl " + " ".join(f"t{k}" for k in range(1, 16)) + " vrefh 0 ref_string",
+        # the coarse string loads the references as in the macro; only the idle array's buses use it
+        "xcoarse vrefl " + " ".join(f"p{k}" for k in range(1, 16)) + " vrefh 0 ref_coarse",
         f"vsel sel_s 0 {pwl(select, core)}", "rsel sel_s sel_i 1k",
         f"vrsta rsta_s 0 {pwl(reset_a, core)}", "rrsta rsta_s rsta_i 1k",
         f"vrstb rstb_s 0 {pwl(reset_b, core)}", "rrstb rstb_s rstb_i 1k",
@@ -232,8 +236,8 @@ def path_deck(name, temperatures, trim, supplies, both_arrays=True):
     return finish(folder, name, lines, samples, end, "20n", temperatures)
 
 
-def path_offsets(name, temperatures, trim, supplies, both_arrays=True):
-    """Offsets in LSB at each temperature, in one run: the first supply pair (on both arrays, or on
-    one), then one reading a further pair."""
-    path, count = path_deck(name, temperatures, trim, supplies, both_arrays)
+def path_offsets(name, temperatures, trim, supplies):
+    """Offsets in LSB at each temperature, in one run: two readings a supply pair, one on each array,
+    in the order of the pairs."""
+    path, count = path_deck(name, temperatures, trim, supplies)
     return [[(volt - IDEAL_MIDSCALE) / LSB for volt in run] for run in simulate(path, count, temperatures)]

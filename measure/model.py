@@ -31,6 +31,7 @@ SEGMENT_READS = list(range(16))
 WEIGHT_SEGMENT = 8
 UNIT_CAP = 62.5
 NODES = ["vrefl", *(f"t{k}" for k in range(1, 16)), "vrefh"]
+COARSE_NODES = ["vrefl", *(f"p{k}" for k in range(1, 16)), "vrefh"]
 
 
 def header(env, title):
@@ -42,80 +43,75 @@ def references():
 
 
 def conversions():
-    """(segment, array code) for each period of the array run, the same on both arrays."""
+    """(segment, array code) that each array takes in the array run, in order."""
     return [(k, 0) for k in SEGMENT_READS] + [(WEIGHT_SEGMENT, 1 << bit) for bit in range(6)]
 
 
-def array_rises(env, folder, taps):
+def array_rises(env, folder, taps, plan=None, setup=()):
     """{(array, segment, code): top plate above the lo bus} once the array is connected, both arrays
-    sequenced as conv_ctrl sequences an idle array."""
-    plan = conversions()
-    points = {name: [(0.0, level)] for name, level in
-              [("lo", taps[plan[0][0]]), ("hi", taps[plan[0][0] + 1]), ("rst", 1.0)]
-              + [(f"bl{bit}", 1.0) for bit in range(6)] + [(f"bh{bit}", 0.0) for bit in range(6)]}
-
-    def step(name, time, level):
-        if points[name][-1][1] != level:
-            points[name] += [(time, points[name][-1][1]), (time + EDGE, level)]
-
-    previous = 0
-    for index, (k, code) in enumerate(plan):
-        start = index * PERIOD
-        step("lo", start + STATE, taps[k])
-        step("hi", start + STATE, taps[k + 1])
-        for bit in range(6):
-            if previous >> bit & 1:
-                step(f"bh{bit}", start + STATE, 0.0)
-                step(f"bl{bit}", start + 2 * STATE, 1.0)
-            if code >> bit & 1:
-                step(f"bl{bit}", start + 8 * STATE, 0.0)
-                step(f"bh{bit}", start + 9 * STATE, 1.0)
-        step("rst", start + 2 * STATE, 1.0)
-        step("rst", start + 7 * STATE, 0.0)
-        previous = code
-    stop = len(plan) * PERIOD
+    driven by conv_ctrl's lines from its RTL, each code held two periods so that each array takes it.
+    setup holds deck lines after the corner's header, such as a temperature of the bench's own."""
+    plan = plan or conversions()
+    schedule = [(64 * k + code, 2) for k, code in plan]
+    stop = gen_benches.FIRST_PERIOD + (2 * len(plan) + 1) * PERIOD
+    changes = logic_trace.run(gen_benches.logic_events(schedule, stop), stop)
+    levels = gen_benches.array_lines(changes, taps)
 
     def pwl(name, rail=None, inverted=False):
-        body = " ".join(f"{time:.9g} {level:.6g}" if rail is None else
-                        f"{time:.9g} {{{rail}*{1 - level if inverted else level:g}}}" for time, level in points[name])
+        points = gen_benches.step_points(levels[name], EDGE)
+        body = " ".join(f"{time:.12g} {level:.6g}" if rail is None else
+                        f"{time:.12g} {{{rail}*{1 - level if inverted else level:g}}}" for time, level in points)
         return f"pwl({body})"
 
     # the buses see about 3 kOhm of string and tree, the gates a driver's output resistance. With
     # the string, the trees and the macro's own drivers in place the charges moved by under 0.05 fC
-    # (0.02 LSB) at tt and the run took eight times as long
+    # (0.02 LSB) at tt and the run took eight times as long. The handover switches stay open, so
+    # that each array's top plate is read on its own
     lines = [*header(env, "bacorda array block run")]
+    lines[2:2] = setup
     for array in "ab":
-        lines += [f"vlo{array} lo{array}_s 0 {pwl('lo')}", f"rlo{array} lo{array}_s lo_{array} 3k",
-                  f"vhi{array} hi{array}_s 0 {pwl('hi')}", f"rhi{array} hi{array}_s hi_{array} 3k",
-                  f"vrst{array} rst{array}_s 0 {pwl('rst', 'vddh')}", f"rrst{array} rst{array}_s rst_{array} 2k",
-                  f"vrstn{array} rstn{array}_s 0 {pwl('rst', 'vddh', True)}", f"rrstn{array} rstn{array}_s rstn_{array} 2k"]
+        lines += [f"vlo{array} lo{array}_s 0 {pwl(f'lo_{array}')}", f"rlo{array} lo{array}_s lo_{array} 3k",
+                  f"vhi{array} hi{array}_s 0 {pwl(f'hi_{array}')}", f"rhi{array} hi{array}_s hi_{array} 3k",
+                  f"vrst{array} rst{array}_s 0 {pwl(f'rst_{array}', 'vddh')}", f"rrst{array} rst{array}_s rst_{array} 2k",
+                  f"vrstn{array} rstn{array}_s 0 {pwl(f'rst_{array}', 'vddh', True)}",
+                  f"rrstn{array} rstn{array}_s rstn_{array} 2k"]
         for bit in range(6):
             for kind in ("bl", "bh"):
-                lines += [f"v{kind}{array}{bit} {kind}_{array}{bit}_s 0 {pwl(f'{kind}{bit}', 'vdd')}",
-                          f"r{kind}{array}{bit} {kind}_{array}{bit}_s {kind}_{array}{bit} 2k",
-                          f"v{kind}n{array}{bit} {kind}n_{array}{bit}_s 0 {pwl(f'{kind}{bit}', 'vdd', True)}",
+                name = f"{kind}_{array}{bit}"
+                lines += [f"v{kind}{array}{bit} {name}_s 0 {pwl(name, 'vdd')}",
+                          f"r{kind}{array}{bit} {name}_s {name} 2k",
+                          f"v{kind}n{array}{bit} {kind}n_{array}{bit}_s 0 {pwl(name, 'vdd', True)}",
                           f"r{kind}n{array}{bit} {kind}n_{array}{bit}_s {kind}n_{array}{bit} 2k"]
     lines += ["vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "vho ho_off 0 0", "vhon hon_on 0 {vddh}", "cvin vin 0 40f",
               "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b rstn_a rstn_b ho_off hon_on ho_off hon_on "
               + " ".join(f"{kind}_{array}{bit}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for bit in range(6))
               + " vdd 0 cdac_pair",
               ".option klu trtol=1", ".control", f"tran 10n {stop:.9g}"]
-    for index in range(len(plan)):
-        time = (index + 1) * PERIOD - 2e-9
-        for array in "ab":
-            lines += [f"meas tran top_{array}{index} find v(xcdac.top_{array}) at={time:.9g}",
-                      f"meas tran low_{array}{index} find v(lo_{array}) at={time:.9g}"]
+
+    # each period is read on its idle array, the one that the select does not give the buffer
+    select = logic_trace.levels(changes)["sel_q"]
+    reads = []
+    for index, entry in enumerate(plan):
+        for period in (2 * index, 2 * index + 1):
+            middle = gen_benches.FIRST_PERIOD + (period + 0.5) * PERIOD
+            high = [level for time, level in select if time <= middle][-1]
+            reads.append(("a" if high else "b", entry, period))
+    for array, _, period in reads:
+        time = gen_benches.FIRST_PERIOD + (period + 1) * PERIOD - 2e-9
+        lines += [f"meas tran top_{period} find v(xcdac.top_{array}) at={time:.9g}",
+                  f"meas tran low_{period} find v(lo_{array}) at={time:.9g}"]
     lines += [".endc", ".end", ""]
     path = folder / "arrays.sp"
     path.write_text("\n".join(lines))
     values = run_ngspice(path)[1]
     found = {}
-    for array in "ab":
-        for index, (k, code) in enumerate(plan):
-            top, low = f"top_{array}{index}", f"low_{array}{index}"
-            if top not in values or low not in values:
-                raise MeasureError(f"arrays.sp: no value for {top} or {low}")
-            found[(array, k, code)] = values[top] - values[low]
+    for array, (k, code), period in reads:
+        top, low = f"top_{period}", f"low_{period}"
+        if top not in values or low not in values:
+            raise MeasureError(f"arrays.sp: no value for {top} or {low}")
+        found[(array, k, code)] = values[top] - values[low]
+    if len(found) != 2 * len(plan):
+        raise MeasureError("the array run did not read every conversion on both arrays")
     return found
 
 
@@ -129,6 +125,7 @@ def static_runs(env, folder):
     lines = [*header(env, "bacorda string, buffer node and offset"), ".param handover_a=0 handover_b=0 reset_a=1 reset_b=1",
              "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", *references(),
              "xstring " + " ".join(NODES) + " 0 ref_string",
+             "xcoarse vrefl " + " ".join(f"p{k}" for k in range(1, 16)) + " vrefh 0 ref_coarse",
              "vin vin 0 dc 0.55 ac 1",
              "xbias vbp vbn vcp vcn vddh 0 bias_betamult",
              "xbuf vin vout vout fp fn vbp vbn vcp vcn vddh 0 buffer",
@@ -148,6 +145,7 @@ def static_runs(env, folder):
              + " vdd 0 cdac_pair",
              ".control",
              "op", *(f"let tap{k} = v({node})" for k, node in enumerate(NODES)), *(f"print tap{k}" for k in range(17)),
+             *(f"let coarse{k} = v({node})" for k, node in enumerate(COARSE_NODES)), *(f"print coarse{k}" for k in range(17)),
              "dc vin 0.25 0.85 0.0375", *(f"let offset{k} = v(vout)[{k}] - v(vin)[{k}]" for k in range(17)),
              *(f"print offset{k}" for k in range(17))]
     for name, handover_a, handover_b in (("rest", 0, 0), ("a", 1, 0), ("b", 0, 1)):
@@ -159,7 +157,8 @@ def static_runs(env, folder):
     path = folder / "static.sp"
     path.write_text("\n".join(lines))
     values = run_ngspice(path)[1]
-    names = [f"tap{k}" for k in range(17)] + [f"offset{k}" for k in range(17)] + ["cap_rest", "cap_a", "cap_b"]
+    names = ([f"tap{k}" for k in range(17)] + [f"coarse{k}" for k in range(17)] + [f"offset{k}" for k in range(17)]
+             + ["cap_rest", "cap_a", "cap_b"])
     if missing := [name for name in names if name not in values]:
         raise MeasureError(f"static.sp: no value for {', '.join(missing)}")
     taps = [values[f"tap{k}"] for k in range(17)]
@@ -169,12 +168,15 @@ def static_runs(env, folder):
     own = {array: values[f"cap_{array}"] - values["cap_rest"] for array in "ab"}
     if not 0 < values["cap_rest"] < 1000 or any(not 1000 < value < 10000 for value in own.values()):
         raise MeasureError(f"static.sp: capacitances out of range: {values['cap_rest']}, {own}")
-    return taps, offsets, values["cap_rest"], own
+    coarse = [values[f"coarse{k}"] for k in range(17)]
+    return taps, offsets, values["cap_rest"], own, coarse
 
 
-def parameters(taps, rises, offsets, input_cap, own):
-    """The model's parameter file as name, value pairs."""
-    found = [(f"tap{k}", taps[k]) for k in range(17)] + [(f"offset{k}", offsets[k]) for k in range(17)]
+def parameters(taps, rises, offsets, input_cap, own, coarse=None):
+    """The model's parameter file as name, value pairs; without coarse taps they are the fine ones."""
+    coarse = coarse or taps
+    found = [(f"tap{k}", taps[k]) for k in range(17)] + [(f"coarse{k}", coarse[k]) for k in range(17)]
+    found += [(f"offset{k}", offsets[k]) for k in range(17)]
     found.append(("input_cap", input_cap))
     span = taps[WEIGHT_SEGMENT + 1] - taps[WEIGHT_SEGMENT]
     for array in "ab":
@@ -202,7 +204,9 @@ def transistor_run(env, folder):
     """VOUT of the analog core at each sample time, its logic lines from conv_ctrl's RTL."""
     spec = {"title": "bacorda model bench: boundary codes on the analog core", "schedule": SCHEDULE, "tail": 0}
     text = gen_benches.deck("model", spec, replayed=True)
-    lines = [line for line in text.splitlines() if not line.startswith((".include", ".param vdd="))]
+    # the corner's header gives vdd and vddh; the deck keeps its reference impedance
+    lines = [".param rref=10" if line.startswith(".param vdd=") else line
+             for line in text.splitlines() if not line.startswith(".include")]
     lines[1:1] = [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"',
                   f'.include "{ROOT / "bacorda.spice"}"']
     path = folder / "core.sp"
@@ -270,6 +274,19 @@ def boundary_errors(model, transistors, node=0):
     return [(m[node] - t[node]) / LSB for m, t in zip(model, transistors)]
 
 
+def release_term(values):
+    """Largest share of the coarse tap's departure from the fine one that reaches an array's settled top
+    plate through its own parasitic, in LSB, over both arrays and every segment."""
+    named = dict(values)
+    worst = 0.0
+    for array in "ab":
+        parasitic, total = named[f"{array}_parasitic"], named[f"{array}_total"]
+        for k in range(16):
+            term = parasitic * (named[f"coarse{k}"] - named[f"tap{k}"]) / (total + parasitic) / LSB
+            worst = max(worst, abs(term))
+    return worst
+
+
 def weight_error(values):
     """Worst departure of either array's bit weights from binary, against its own full scale, in LSB."""
     worst = 0.0
@@ -309,9 +326,9 @@ def main(argv):
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        taps, offsets, input_cap, own = static_runs(env, folder)
+        taps, offsets, input_cap, own, coarse = static_runs(env, folder)
         rises = array_rises(env, folder, taps)
-        values = parameters(taps, rises, offsets, input_cap, own)
+        values = parameters(taps, rises, offsets, input_cap, own, coarse)
         model = model_run(folder, values)
         transistors = transistor_run(env, folder)
         errors = boundary_errors(model, transistors)
@@ -320,6 +337,7 @@ def main(argv):
         return 1
     print(f"boundary_error_lsb = {max(abs(error) for error in errors):.6g}")
     print(f"input_cap_ff = {input_cap:.6g}")
+    print(f"release_term_lsb = {release_term(values):.6g}")
     for array in "ab":
         print(f"array_{array}_cap_ff = {own[array]:.6g}")
     for (time, code), error, inner in zip(sample_times(), errors, boundary_errors(model, transistors, 1)):

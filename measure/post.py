@@ -11,6 +11,9 @@ from . import dac
 from .waves import LSB, MeasureError, at, read_reads, read_schedule, read_wrdata
 
 ARRAY_CAPACITANCE = 64 * 62.5e-15
+HANDOVER_WINDOW = 20e-9
+EDGE_CODES = (43, 512, 981)
+EDGE_STATES = (1, 2, 7, 8, 9, 11)
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -84,8 +87,8 @@ def by_array(bench, folder):
     return found
 
 
-def dnl(folder):
-    arrays = by_array("dnl", folder)
+def dnl(folder, bench="dnl"):
+    arrays = by_array(bench, folder)
     figures = {name: dac.boundary_dnl(volts) for name, volts in arrays.items()}
     print(f"boundary_abs_lsb = {dac.worst([v for one in figures.values() for v in one.values()]):.6g}")
     for name, one in figures.items():
@@ -96,7 +99,8 @@ def dnl(folder):
         print(f"step_{code:04d}_b_lsb = {figures['b'][code]:.6g}")
     step = {code: (arrays["a"][code] - arrays["b"][code]) / LSB for code in arrays["a"]}
     print(f"array_difference_lsb = {dac.worst(step.values()):.6g}")
-    phases(folder)
+    if bench == "dnl":
+        phases(folder)
 
 
 def phases(folder):
@@ -174,6 +178,7 @@ def hold(folder, bench="hold"):
     taps = dict(zip(names, read_wrdata(Path(folder) / "taps.txt", len(names))[1])) if names else {}
     state = period / 16
     worst, peaks, areas, steps, start = 0.0, [], [], {"a": [], "b": []}, 0
+    handover_parts = {"handover": 0.0, "after_handover": 0.0}
     for code, periods in schedule:
         begin, end = start + 3, start + periods
         ends = [period_end(first, period, before, index) for index in range(begin, end)]
@@ -193,13 +198,30 @@ def hold(folder, bench="hold"):
                 found = excursion(times, taps[name], window_start, window_stop, ends) / LSB
                 print(f"code_{code:04d}_tap_{side}_lsb = {found:.6g}")
 
-        # at mid-scale the idle array's top-plate reset closes at s2 and opens at s7
-        if code == 512 and taps:
-            for label, (a, b) in (("s2", (2, 7)), ("s7", (7, 16))):
-                parts = [(first + index * period + a * state, first + index * period + b * state) for index in range(begin, end)]
-                for signal, values in (("vout", vout), ("vin", vin), ("tap", taps[tap_name(8)])):
-                    found = max(excursion(times, values, x, y, ends) for x, y in parts) / LSB
-                    print(f"code_0512_{label}_{signal}_lsb = {found:.6g}")
+        # the handover's own part, VOUT within 20 ns of each period's start, and the rest
+        parts = {"handover": [], "after_handover": []}
+        for index in range(begin, end):
+            edge = first + index * period
+            parts["handover"].append(excursion(times, vout, edge, edge + HANDOVER_WINDOW, ends))
+            parts["after_handover"].append(excursion(times, vout, edge + HANDOVER_WINDOW, edge + period, ends))
+        for part, found in parts.items():
+            print(f"code_{code:04d}_{part}_lsb = {max(found) / LSB:.6g}")
+            handover_parts[part] = max(handover_parts[part], max(found) / LSB)
+        for name in ("vrefl", "vrefh"):
+            if name in taps:
+                print(f"code_{code:04d}_{name}_lsb = {excursion(times, taps[name], window_start, window_stop, ends) / LSB:.6g}")
+
+        # the idle array's edges apart, one state after each: the buses take the coarse tree at s1,
+        # the reset closes at s2 and opens at s7, the bits leave lo at s8 and reach hi at s9, and
+        # the buses return to the fine tree at s11
+        if code in EDGE_CODES and taps:
+            for edge_state in EDGE_STATES:
+                windows = [(first + index * period + edge_state * state, first + index * period + (edge_state + 1) * state)
+                           for index in range(begin, end)]
+                for signal, values in (("vout", vout), ("tap_lo", taps[tap_name(code >> 6)]),
+                                       ("tap_hi", taps[tap_name((code >> 6) + 1)])):
+                    found = max(excursion(times, values, x, y, ends) for x, y in windows) / LSB
+                    print(f"code_{code:04d}_s{edge_state}_{signal}_lsb = {found:.6g}")
 
         for index in range(begin, end):
             peak, area, step = dac.glitch(times, vin, first + index * period, 50e-9, 100e-9)
@@ -207,6 +229,8 @@ def hold(folder, bench="hold"):
             steps[array_of(times, select, first, period, index)].append(step)
         start += periods
     print(f"deviation_lsb = {worst:.6g}")
+    for part, found in handover_parts.items():
+        print(f"{part}_lsb = {found:.6g}")
     print(f"glitch_peak_lsb = {dac.worst(peaks) / LSB:.6g}")
     print(f"glitch_area_lsb_ns = {dac.worst(areas) / LSB * 1e9:.6g}")
     both = steps["a"] + steps["b"]
@@ -248,22 +272,39 @@ def supply(folder):
 
 def startup(folder):
     """Each case records VDDH at the pins and the drop across the beta multiplier's resistor, about 0.27 V
-    when running: the whole circuit on a 1 us ramp, the bias block on a 1 ms ramp and released from a
-    stopped state on a steady supply."""
+    when running, and beside them the moment that the case is counted from: the whole circuit on a
+    1 us ramp from the start of the ramp and the bias block released from a stopped state on a
+    steady supply from its release, the slower of which is the row's figure. The bias block on a
+    1 ms ramp is counted from the ramp's start too, but most of that is the ramp itself, so it is
+    judged from VDDH reaching its minimum."""
     least_vddh = 3.0  # V, the specification's minimum
-    figures, drops = {}, {}
+    figures, drops, after_minimum = {}, {}, 0.0
     for case in ("ramp_1us", "ramp_1ms", "stopped"):
         times, (vddh, drop) = read_wrdata(Path(folder) / f"bias_{case}.txt", 2)
-        figures[case] = dac.start_after_supply(times, vddh, drop, least_vddh, 0.05, 0.02, 5.5e-6, case == "stopped")
+        path = Path(folder) / f"bias_{case}_start.txt"
+        try:
+            name, equals, value = path.read_text().split()
+            start = float(value) if (name, equals) == ("start", "=") else None
+        except (OSError, ValueError):
+            start = None
+        if start is None:
+            raise MeasureError(f"{path}: no line 'start = TIME' for the moment the case is counted from")
+        figures[case] = dac.start_after_supply(times, vddh, drop, start, least_vddh, 0.05, 0.02, 5.5e-6, case == "stopped")
         drops[case] = drop[-1]
-    print(f"start_us = {max(figures.values()) * 1e6:.6g}")
+        if case == "ramp_1ms":
+            up = next(time for time, volt in zip(times, vddh) if time >= start and volt >= least_vddh - 1e-3)
+            after_minimum = max(start + figures[case] - up, 0.0)
+    print(f"start_us = {max(figures['ramp_1us'], figures['stopped']) * 1e6:.6g}")
     for case, seconds in figures.items():
         print(f"start_{case}_us = {seconds * 1e6:.6g}")
+    print(f"start_ramp_1ms_after_minimum_us = {after_minimum * 1e6:.6g}")
     print(f"bias_drop_v = {drops['ramp_1us']:.6g}")
 
 
 def main(argv):
-    benches = {"function": function, "table": table, "dnl": dnl, "settle": settle, "hold": hold, "hold_ends": lambda folder: hold(folder, "hold_ends"),
+    benches = {"function": function, "table": table, "dnl": dnl, "dnl_upper": lambda folder: dnl(folder, "dnl_upper"),
+               "settle": settle, "hold": hold, "hold_ends": lambda folder: hold(folder, "hold_ends"),
+               "hold_reference": lambda folder: hold(folder, "hold_reference"),
                "crossed": lambda folder: hold(folder, "crossed"), "startup": startup, "supply": supply,
                "carry": carry}
     if len(argv) not in (2, 3) or argv[1] not in benches:

@@ -10,7 +10,8 @@ import os
 import sys
 from pathlib import Path
 
-from .midscale import NOMINAL, PERIOD, environment, path_offsets, pick_trim, run_ngspice
+from .midscale import NOMINAL, environment, path_offsets, pick_trim, run_ngspice
+from .model import array_rises
 from .waves import LSB, MeasureError
 
 OFFSET_LIMIT = 0.75
@@ -19,7 +20,6 @@ DNL_LIMIT = 0.5
 LEVELS = (0, 8, 15)
 CARRY_SEGMENT = 7
 CARRY_CODES = (15, 16, 31, 32, 47, 48)
-STATE = PERIOD / 16
 
 
 def string_taps(folder, header, netlist):
@@ -29,6 +29,7 @@ def string_taps(folder, header, netlist):
         "* bacorda string taps", f'.include "{header}"', ".temp 27", f'.include "{netlist}"',
         "vrefh vrefh_s 0 0.85", "rrefh vrefh_s vrefh 10", "vrefl vrefl_s 0 0.25", "rrefl vrefl_s vrefl 10",
         "xstring " + " ".join(nodes) + " 0 ref_string",
+        "xcoarse vrefl " + " ".join(f"p{k}" for k in range(1, 16)) + " vrefh 0 ref_coarse",
         ".control", "op", *(f"let tap{k} = v({node})" for k, node in enumerate(nodes)),
         *(f"print tap{k}" for k in range(17)), ".endc", ".end", ""]))
     values = run_ngspice(path)[1]
@@ -43,68 +44,6 @@ def string_taps(folder, header, netlist):
 def conversions():
     found = [(k, code) for k in LEVELS for code in (0, 63)]
     return found + [(CARRY_SEGMENT, code) for code in (0, *CARRY_CODES)]
-
-
-def array_deck(folder, header, netlist, taps):
-    """Both arrays run the reset and connect sequence side by side, one conversion a period."""
-    plan = conversions()
-    low, high = [(0, taps[plan[0][0]])], [(0, taps[plan[0][0] + 1])]
-    reset, bits_low, bits_high = [(0, 0)], {i: [(0, 1)] for i in range(6)}, {i: [(0, 0)] for i in range(6)}
-
-    def step(points, time, level):
-        points += [(time, points[-1][1]), (time + 1e-9, level)]
-
-    for index, (k, code) in enumerate(plan):
-        start = index * PERIOD
-        step(low, start + STATE, taps[k])
-        step(high, start + STATE, taps[k + 1])
-        for i in range(6):
-            step(bits_high[i], start + STATE, 0)
-            step(bits_low[i], start + 2 * STATE, 1)
-            step(bits_low[i], start + 8 * STATE, 0 if code >> i & 1 else 1)
-            step(bits_high[i], start + 9 * STATE, 1 if code >> i & 1 else 0)
-        step(reset, start + 2 * STATE, 1)
-        step(reset, start + 7 * STATE, 0)
-    stop = len(plan) * PERIOD
-
-    def pwl(points, scale):
-        return "pwl(" + " ".join(f"{t:.9g} {v * scale if isinstance(scale, float) else v}" for t, v in points) + ")"
-
-    lines = ["* bacorda array block run", f'.include "{header}"', ".temp 27", f'.include "{netlist}"',
-             f".param vdd={NOMINAL[0]} vddh={NOMINAL[1]}", "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}"]
-    for array in "ab":
-        lines += [f"vlo{array} lo{array}_s 0 " + pwl(low, None), f"rlo{array} lo{array}_s lo_{array} 1k",
-                  f"vhi{array} hi{array}_s 0 " + pwl(high, None), f"rhi{array} hi{array}_s hi_{array} 1k",
-                  f"vrst{array} rst_{array} 0 " + pwl(reset, NOMINAL[1]),
-                  f"vrstn{array} rstn_{array} 0 " + pwl([(t, 1 - v) for t, v in reset], NOMINAL[1])]
-        for i in range(6):
-            lines += [f"vbl{array}{i} bl_{array}{i} 0 " + pwl(bits_low[i], NOMINAL[0]),
-                      f"vbln{array}{i} bln_{array}{i} 0 " + pwl([(t, 1 - v) for t, v in bits_low[i]], NOMINAL[0]),
-                      f"vbh{array}{i} bh_{array}{i} 0 " + pwl(bits_high[i], NOMINAL[0]),
-                      f"vbhn{array}{i} bhn_{array}{i} 0 " + pwl([(t, 1 - v) for t, v in bits_high[i]], NOMINAL[0])]
-    lines += ["vho 0 ho_off 0", "vhon hon_on 0 {vddh}", "cvin vin 0 30f",
-              "xcdac vin lo_a hi_a lo_b hi_b rst_a rst_b rstn_a rstn_b ho_off hon_on ho_off hon_on "
-              + " ".join(f"{kind}_{array}{i}" for array in "ab" for kind in ("bl", "bln", "bh", "bhn") for i in range(6))
-              + " vdd 0 cdac_pair",
-              ".option reltol=1e-4",
-              f".tran 10n {stop:.9g}"]
-    for index in range(len(plan)):
-        at = (index + 1) * PERIOD - 2e-9
-        for array in "ab":
-            lines.append(f".meas tran top_{array}{index} find v(xcdac.top_{array}) at={at:.9g}")
-            lines.append(f".meas tran low_{array}{index} find v(lo_{array}) at={at:.9g}")
-    lines += [".end", ""]
-    path = folder / "arrays.sp"
-    path.write_text("\n".join(lines))
-    values = run_ngspice(path)[1]
-    found = {}
-    for array in "ab":
-        for index, key in enumerate(plan):
-            top, low = f"top_{array}{index}", f"low_{array}{index}"
-            if top not in values or low not in values:
-                raise MeasureError(f"arrays.sp: no value for {top} or {low}")
-            found[(array, *key)] = values[top] - values[low]
-    return found
 
 
 def array_dnl(taps, rise):
@@ -146,7 +85,9 @@ def main():
         trimmed = max(abs(value) for value in after)
         handover = abs(after[1] - after[0])
         taps = string_taps(folder, header, netlist)
-        tops = array_deck(folder, header, netlist, taps)
+        # the arrays at 27 C and nominal supplies, as the trim
+        tops = array_rises(env, folder, taps, conversions(),
+                           [".temp 27", f".param vdd={NOMINAL[0]} vddh={NOMINAL[1]}"])
         dnl = max(array_dnl(taps, {key[1:]: value for key, value in tops.items() if key[0] == array}) for array in "ab")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -14,8 +14,9 @@ module bacorda_model (
     output real        vout
 );
 
-    // string taps T0 (VREFL) to T16 (VREFH), volts
+    // string taps T0 (VREFL) to T16 (VREFH) and the coarse string's P0 to P16, volts
     real tap [0:16];
+    real coarse [0:16];
 
     // per array (0 is a, 1 is b): bit capacitance, the array's own top-plate parasitic and the
     // captured reset charge at each segment, in fF and fC
@@ -42,8 +43,11 @@ module bacorda_model (
             if (value[bit_index])
                 sum += bit_cap[array][bit_index];
         span = tap[segment + 1] - tap[segment];
+        // the top plate is released on the coarse tap and its bottom plates move to the fine taps,
+        // so the release level reaches the output only through the array's own parasitic
         return tap[segment] + span * sum / (total_cap[array] + parasitic_cap[array])
-               + reset_charge[array][segment] / (total_cap[array] + parasitic_cap[array]);
+               + reset_charge[array][segment] / (total_cap[array] + parasitic_cap[array])
+               + parasitic_cap[array] * (coarse[segment] - tap[segment]) / (total_cap[array] + parasitic_cap[array]);
     endfunction
 
     function automatic real buffer_offset(input real level);
@@ -84,6 +88,7 @@ module bacorda_model (
         while ($fscanf(file, "%s %f\n", name, value) == 2) begin
             found++;
             if ($sscanf(name, "tap%d", index) == 1) tap[index] = value;
+            else if ($sscanf(name, "coarse%d", index) == 1) coarse[index] = value;
             else if ($sscanf(name, "offset%d", index) == 1) offset[index] = value;
             else if (name == "input_cap") input_cap = value;
             else if ($sscanf(name, "a_bit%d", index) == 1) bit_cap[0][index] = value;
@@ -97,8 +102,8 @@ module bacorda_model (
             else $fatal(1, "unknown model parameter %0s", name);
         end
         $fclose(file);
-        // 17 taps, 17 offsets, 2 x (6 bits, 16 charges, total, parasitic) and the input
-        if (found != 17 + 17 + 2 * (6 + 16 + 2) + 1)
+        // 17 taps, 17 coarse taps, 17 offsets, 2 x (6 bits, 16 charges, total, parasitic) and the input
+        if (found != 17 + 17 + 17 + 2 * (6 + 16 + 2) + 1)
             $fatal(1, "%0s holds %0d parameters", path, found);
         rest();
     end

@@ -10,6 +10,9 @@ module conv_ctrl (
     output logic       rst_b,
     output logic [3:0] seg_a,
     output logic [3:0] seg_b,
+    output logic [3:0] seg_c,
+    output logic       pre_a,
+    output logic       pre_b,
     output logic [5:0] lo_a,
     output logic [5:0] hi_a,
     output logic [5:0] lo_b,
@@ -26,6 +29,7 @@ module conv_ctrl (
     logic       idle_keep_lo;
     logic       idle_keep_rst;
     logic       idle_rst;
+    logic       idle_pre;
     logic [5:0] idle_lo;
     logic [5:0] idle_hi;
     logic       idle_seg_load;
@@ -38,6 +42,7 @@ module conv_ctrl (
         idle_keep_lo  = 1'b0;
         idle_keep_rst = 1'b0;
         idle_rst      = 1'b0;
+        idle_pre      = 1'b0;
         idle_lo       = 6'b000000;
         idle_hi       = 6'b000000;
         idle_seg_load = 1'b0;
@@ -47,17 +52,32 @@ module conv_ctrl (
             // switch edge of the idle array reaches the shared taps without need.
             // The reset switch stays as it is too: open in a running period, and
             // closed in the first period after reset, where it closes again at s2
+            // the buses take the coarse tree from s1 to s10, so that the reset, its opening and
+            // the connect draw their charge from the coarse string, and return to the fine tree at s11
             4'd1: begin
                 idle_seg_load = 1'b1;
                 idle_keep_lo  = 1'b1;
                 idle_keep_rst = 1'b1;
+                idle_pre      = 1'b1;
             end
             4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
                 idle_rst = 1'b1;
                 idle_lo  = 6'b111111;
+                idle_pre = 1'b1;
             end
-            4'd7: idle_lo = 6'b111111;
-            4'd8: idle_lo = ~bits;
+            4'd7: begin
+                idle_lo  = 6'b111111;
+                idle_pre = 1'b1;
+            end
+            4'd8: begin
+                idle_lo  = ~bits;
+                idle_pre = 1'b1;
+            end
+            4'd9, 4'd10: begin
+                idle_lo  = ~bits;
+                idle_hi  = bits;
+                idle_pre = 1'b1;
+            end
             default: begin
                 idle_lo = ~bits;
                 idle_hi = bits;
@@ -74,12 +94,16 @@ module conv_ctrl (
             sel   <= 1'b0;
             sync  <= 1'b0;
             bits  <= 6'd0;
+            seg_c <= 4'd0;
         end else begin
             state <= state_next;
             sel   <= sel_next;
             sync  <= (state_next == 4'd0);
             if (state == 4'd0)
                 bits <= code[5:0];
+            // one coarse tree serves both arrays and follows the idle one
+            if (idle_seg_load)
+                seg_c <= code[9:6];
         end
     end
 
@@ -89,12 +113,14 @@ module conv_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rst_a <= 1'b1;
+            pre_a <= 1'b0;
             seg_a <= 4'd0;
             lo_a  <= 6'b111111;
             hi_a  <= 6'b000000;
         end else if (sel_next && !idle_hold) begin
             if (!idle_keep_rst)
                 rst_a <= idle_rst;
+            pre_a <= idle_pre;
             if (!idle_keep_lo)
                 lo_a <= idle_lo;
             hi_a  <= idle_hi;
@@ -109,12 +135,14 @@ module conv_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rst_b <= 1'b1;
+            pre_b <= 1'b0;
             seg_b <= 4'd0;
             lo_b  <= 6'b111111;
             hi_b  <= 6'b000000;
         end else if (!sel_next && !idle_hold) begin
             if (!idle_keep_rst)
                 rst_b <= idle_rst;
+            pre_b <= idle_pre;
             if (!idle_keep_lo)
                 lo_b <= idle_lo;
             hi_b  <= idle_hi;

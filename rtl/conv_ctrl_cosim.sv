@@ -4,14 +4,14 @@
 // run), so out_bus leaves as two ports that keep its bit numbers.
 module conv_ctrl_cosim (
     input  logic [11:0]  in_bus,
-    output logic [35:18] out_bus_high,
-    output logic [17:0]  out_bus_low
+    output logic [41:21] out_bus_high,
+    output logic [20:0]  out_bus_low
 );
 
-    logic [35:0] out_bus;
+    logic [41:0] out_bus;
 
-    assign out_bus_high = out_bus[35:18];
-    assign out_bus_low  = out_bus[17:0];
+    assign out_bus_high = out_bus[41:21];
+    assign out_bus_low  = out_bus[20:0];
 
     conv_ctrl control (
         .clk   (in_bus[0]),
@@ -26,7 +26,10 @@ module conv_ctrl_cosim (
         .lo_a  (out_bus[17:12]),
         .hi_a  (out_bus[23:18]),
         .lo_b  (out_bus[29:24]),
-        .hi_b  (out_bus[35:30])
+        .hi_b  (out_bus[35:30]),
+        .pre_a (out_bus[36]),
+        .pre_b (out_bus[37]),
+        .seg_c (out_bus[41:38])
     );
 
 endmodule

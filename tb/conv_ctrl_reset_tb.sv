@@ -28,6 +28,9 @@ module conv_ctrl_reset_tb;
     logic       rst_b [2];
     logic [3:0] seg_a [2];
     logic [3:0] seg_b [2];
+    logic [3:0] seg_c [2];
+    logic       pre_a [2];
+    logic       pre_b [2];
     logic [5:0] lo_a [2];
     logic [5:0] hi_a [2];
     logic [5:0] lo_b [2];
@@ -43,6 +46,9 @@ module conv_ctrl_reset_tb;
         .rst_b (rst_b[0]),
         .seg_a (seg_a[0]),
         .seg_b (seg_b[0]),
+        .seg_c (seg_c[0]),
+        .pre_a (pre_a[0]),
+        .pre_b (pre_b[0]),
         .lo_a  (lo_a[0]),
         .hi_a  (hi_a[0]),
         .lo_b  (lo_b[0]),
@@ -59,6 +65,9 @@ module conv_ctrl_reset_tb;
         .rst_b (rst_b[1]),
         .seg_a (seg_a[1]),
         .seg_b (seg_b[1]),
+        .seg_c (seg_c[1]),
+        .pre_a (pre_a[1]),
+        .pre_b (pre_b[1]),
         .lo_a  (lo_a[1]),
         .hi_a  (hi_a[1]),
         .lo_b  (lo_b[1]),
@@ -95,6 +104,9 @@ module conv_ctrl_reset_tb;
             check_port(index, "rst_b", 6'(rst_b[index]), 1);
             check_port(index, "seg_a", 6'(seg_a[index]), 4);
             check_port(index, "seg_b", 6'(seg_b[index]), 4);
+            check_port(index, "seg_c", 6'(seg_c[index]), 4);
+            check_port(index, "pre_a", 6'(pre_a[index]), 1);
+            check_port(index, "pre_b", 6'(pre_b[index]), 1);
             check_port(index, "lo_a", lo_a[index], 6);
             check_port(index, "hi_a", hi_a[index], 6);
             check_port(index, "lo_b", lo_b[index], 6);

@@ -3,7 +3,8 @@
 // Self-checking bench of conv_ctrl beside the real-number model. After every CLK edge each output
 // is compared with the conversion period of the architecture, computed here on its own: the idle
 // array's hi bits leave in s1, reset and lo from s2, reset opens in s7, lo leaves in s8 and hi
-// arrives in s9, and a line that need not move does not. CODE is driven only around the edge that
+// arrives in s9, its buses sit on the coarse tree from s1 to s10 with the coarse tree on its new
+// segment from s1, and a line that need not move does not. CODE is driven only around the edge that
 // ends the SYNC-high cycle and is unknown elsewhere, so a capture on any other edge shows as an
 // unknown line. The model must hand over each code at the start of the next period.
 module conv_ctrl_tb;
@@ -16,7 +17,8 @@ module conv_ctrl_tb;
     logic [9:0] code = 10'bx;
 
     logic       sync, sel, rst_a, rst_b;
-    logic [3:0] seg_a, seg_b;
+    logic [3:0] seg_a, seg_b, seg_c;
+    logic       pre_a, pre_b;
     logic [5:0] lo_a, hi_a, lo_b, hi_b;
 
     logic       model_sync, model_sel;
@@ -32,6 +34,8 @@ module conv_ctrl_tb;
     // expected lines
     logic       e_sync, e_sel;
     logic [1:0] e_rst;
+    logic [1:0] e_pre;
+    logic [3:0] e_seg_c;
     logic [3:0] e_seg [2];
     logic [5:0] e_lo [2];
     logic [5:0] e_hi [2];
@@ -52,6 +56,8 @@ module conv_ctrl_tb;
         e_sync = 1'b0;
         e_sel = 1'b0;
         e_rst = 2'b11;
+        e_pre = 2'b00;
+        e_seg_c = 4'd0;
         for (int array = 0; array < 2; array++) begin
             e_seg[array] = 4'd0;
             e_lo[array] = 6'b111111;
@@ -78,6 +84,8 @@ module conv_ctrl_tb;
             1: begin
                 e_bits = sampled[5:0];
                 e_seg[idle] = sampled[9:6];
+                e_seg_c = sampled[9:6];
+                e_pre[idle] = 1'b1;
                 e_hi[idle] = 6'b000000;
                 pending = sampled;
             end
@@ -90,14 +98,17 @@ module conv_ctrl_tb;
             default: begin
                 e_lo[idle] = ~e_bits;
                 e_hi[idle] = e_bits;
+                if (e_state == 11)
+                    e_pre[idle] = 1'b0;
             end
         endcase
     endtask
 
     task automatic compare(input string where);
-        logic [35:0] got, want;
-        got = {hi_b, lo_b, hi_a, lo_a, seg_b, seg_a, rst_b, rst_a, sel, sync};
-        want = {e_hi[1], e_lo[1], e_hi[0], e_lo[0], e_seg[1], e_seg[0], e_rst[1], e_rst[0], e_sel, e_sync};
+        logic [41:0] got, want;
+        got = {seg_c, pre_b, pre_a, hi_b, lo_b, hi_a, lo_a, seg_b, seg_a, rst_b, rst_a, sel, sync};
+        want = {e_seg_c, e_pre[1], e_pre[0], e_hi[1], e_lo[1], e_hi[0], e_lo[0], e_seg[1], e_seg[0], e_rst[1], e_rst[0],
+                e_sel, e_sync};
         checks++;
         if ($isunknown(got))
             fail($sformatf("%0s: unknown output %b", where, got));

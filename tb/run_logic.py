@@ -21,7 +21,8 @@ class BenchError(Exception):
 def ideal_parameters():
     """An ideal macro: taps on the line, binary bits, no charge, no parasitic, no offset."""
     taps = [0.25 + k * 0.6 / 16 for k in range(17)]
-    found = [(f"tap{k}", taps[k]) for k in range(17)] + [(f"offset{k}", 0.0) for k in range(17)]
+    found = [(f"tap{k}", taps[k]) for k in range(17)] + [(f"coarse{k}", taps[k]) for k in range(17)]
+    found += [(f"offset{k}", 0.0) for k in range(17)]
     found.append(("input_cap", 0.0))
     for array in "ab":
         found += [(f"{array}_bit{bit}", 62.5 * (1 << bit)) for bit in range(6)]

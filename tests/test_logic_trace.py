@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import gen_benches  # noqa: E402
 import logic_trace  # noqa: E402
 
-ZEROS = "0" * 36
+ZEROS = "0" * len(logic_trace.OUTPUT_LINES)
 SYNC = len(logic_trace.OUTPUT_LINES) - 1
 SELECT = SYNC - 1
 

@@ -193,10 +193,10 @@ def test_function_post_fails_without_record(tmp_path):
     assert post.main(["post", "function", str(tmp_path)]) == 1
 
 
-def synthetic_dnl(tmp_path, a_shift=0.0, b_code=None, b_shift=0.0, next_kick=0.0):
+def synthetic_dnl(tmp_path, a_shift=0.0, b_code=None, b_shift=0.0, next_kick=0.0, bench="dnl"):
     """A record of the dnl schedule: array b may read one code high, and the last period of every
     code leans towards the next code by next_kick LSB for each full-scale swing of the idle array."""
-    first, period, before, schedule = read_schedule(post.ROOT / "benches" / "dnl.json")
+    first, period, before, schedule = read_schedule(post.ROOT / "benches" / f"{bench}.json")
     total = sum(n for _, n in schedule) + 2
     times = [i * 10e-9 for i in range(int((first + total * period) / 10e-9) + 1)]
     owner = []
@@ -247,7 +247,7 @@ def printed(capsys):
 
 
 def test_dnl_post_known_step_on_one_array(tmp_path, capsys):
-    synthetic_dnl(tmp_path, b_code=512, b_shift=0.35)
+    synthetic_dnl(tmp_path, b_code=448, b_shift=0.35)
     post.dnl(tmp_path)
     found = printed(capsys)
     assert found["phase_order_ok"] == 1
@@ -257,7 +257,19 @@ def test_dnl_post_known_step_on_one_array(tmp_path, capsys):
     assert found["array_b_abs_lsb"] == pytest.approx(0.35, abs=0.01)
     assert found["array_a_abs_lsb"] == pytest.approx(0.0, abs=0.01)
     assert found["boundary_abs_lsb"] == pytest.approx(0.35, abs=0.01)
-    assert found["step_0512_b_lsb"] == pytest.approx(0.35, abs=0.01)
+    assert found["step_0448_b_lsb"] == pytest.approx(0.35, abs=0.01)
+
+
+def test_dnl_upper_half_reads_its_own_boundaries(tmp_path, capsys):
+    # code 512 is read high on array b, which the step from 511 shows, and the step to 513 is not read
+    synthetic_dnl(tmp_path, b_code=512, b_shift=-0.4, bench="dnl_upper")
+    post.dnl(tmp_path, "dnl_upper")
+    found = printed(capsys)
+    assert found["step_0512_b_lsb"] == pytest.approx(-0.4, abs=0.01)
+    assert found["step_0512_a_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["boundary_abs_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert "phase_order_ok" not in found
+    assert "step_0448_a_lsb" not in found
 
 
 def test_dnl_post_lean_of_next_code_enters_one_reading(tmp_path, capsys):
@@ -302,6 +314,121 @@ def test_pick_trim_cancels_offset_both_signs():
     assert midscale.pick_trim(3.0) == (-4, False)
     assert midscale.pick_trim(-3.0) == (4, False)
     assert midscale.pick_trim(20.0) == (-15, True)
+
+
+# which array each mid-scale reading comes from
+
+import re
+
+from measure import trim
+
+
+def pwl_points(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    numbers = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def level_at(points, time):
+    return [value for at_time, value in points if at_time <= time][-1]
+
+
+def path_readings(tmp_path, monkeypatch, supplies):
+    """For each sampled output of a mid-scale deck: the array driving, the supplies, the last release
+    of that array's reset and the end of the last supply movement before the sample."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "unused.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path, count = midscale.path_deck("probe", [27], 0, supplies)
+    deck = path.read_text()
+    samples = [float(value) for value in re.findall(r"meas tran out\d+ find v\(vout\) at=(\S+)", deck)]
+    assert len(samples) == count
+    select = pwl_points(deck, "vsel")
+    resets = {"a": pwl_points(deck, "vrsta"), "b": pwl_points(deck, "vrstb")}
+    rails = [pwl_points(deck, "vvdd"), pwl_points(deck, "vvddh")]
+    found = []
+    for time in samples:
+        array = "b" if level_at(select, time) > 0 else "a"
+        points = resets[array]
+        release = max(t1 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 > 0 and v1 == 0 and t1 < time)
+        moves = [t1 for points in rails for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1 and t1 < time]
+        found.append((array, tuple(level_at(points, time) for points in rails), release, max(moves, default=0.0)))
+    return found
+
+
+def test_path_deck_reads_every_supply_pair_on_both_arrays(tmp_path, monkeypatch):
+    supplies = [midscale.NOMINAL, *midscale.SUPPLY_STEPS]
+    found = path_readings(tmp_path, monkeypatch, supplies)
+    assert len(found) == 2 * len(supplies)
+    for index, pair in enumerate(supplies):
+        (first, *first_rest), (second, *second_rest) = found[2 * index:2 * index + 2]
+        assert {first, second} == {"a", "b"}
+        for supplies_now, release, step_end in (first_rest, second_rest):
+            assert supplies_now == pair
+            # the array took its charge after the supplies last moved, so it was not held through a step
+            assert release > step_end
+
+
+def test_path_deck_one_supply_pair_is_two_periods(tmp_path, monkeypatch):
+    found = path_readings(tmp_path, monkeypatch, [midscale.NOMINAL])
+    assert [array for array, *_ in found] == ["b", "a"]
+
+
+def test_trim_figures_take_the_worse_array_either_way_round():
+    steps = len(midscale.SUPPLY_STEPS)
+    after = [0.1, -0.2, 0.3, -0.4, 0.2, 0.1]
+    extremes = [[0.4, -0.5, 0.2, 0.1], [0.3, 0.2, -0.6, 0.7]]
+    assert len(after) == 2 + 2 * steps
+    for before, untrimmed in (([1.2, -0.4], 1.2), ([-0.4, 1.2], 1.2), ([-1.5, 0.3], -1.5), ([0.3, -1.5], -1.5)):
+        found = trim.figures(before, after, extremes)
+        assert found["offset_untrimmed_lsb"] == untrimmed
+        assert found["offset_untrimmed_mean_lsb"] == pytest.approx(sum(before) / 2)
+    for first, second in ((after, extremes), (after[::-1], [run[::-1] for run in extremes[::-1]])):
+        found = trim.figures([0.0, 0.0], first, second)
+        assert found["offset_trimmed_lsb"] == pytest.approx(0.7)
+        assert found["offset_trimmed_27c_supplies_lsb"] == pytest.approx(0.4)
+    assert trim.figures([0.0, 0.0], after, extremes)["offset_trimmed_27c_lsb"] == pytest.approx(0.2)
+    swapped = [-0.2, 0.1, *after[2:]]
+    assert trim.figures([0.0, 0.0], swapped, extremes)["offset_trimmed_27c_lsb"] == pytest.approx(0.2)
+    # a worst reading on the second array of the hot run
+    hot_worst = [[0.4, -0.5, 0.2, 0.1], [0.3, 0.2, -0.6, -1.3]]
+    assert trim.figures([0.0, 0.0], after, hot_worst)["offset_trimmed_lsb"] == pytest.approx(1.3)
+
+
+def test_trim_array_difference_within_each_pair():
+    after = [0.1, 0.1, 0.5, 0.5, -0.3, -0.3]
+    extremes = [[0.0, 0.0, 0.2, 0.2], [0.1, 0.1, 0.4, 0.15]]
+    assert trim.figures([1.0, 1.0], after, extremes)["array_difference_lsb"] == pytest.approx(0.25)
+    assert trim.figures([1.0, 0.9], after, extremes)["array_difference_lsb"] == pytest.approx(0.25)
+    assert trim.figures([1.0, 0.6], after, extremes)["array_difference_lsb"] == pytest.approx(0.4)
+
+
+def test_trim_figures_refuse_a_pair_read_on_one_array():
+    with pytest.raises(MeasureError, match="both arrays"):
+        trim.figures([1.0], [0.0] * 6, [[0.0] * 4, [0.0] * 4])
+    with pytest.raises(MeasureError, match="both arrays"):
+        trim.figures([1.0, 1.0], [0.0] * 4, [[0.0] * 4, [0.0] * 4])
+    with pytest.raises(MeasureError, match="both arrays"):
+        trim.figures([1.0, 1.0], [0.0] * 6, [[0.0] * 4, [0.0] * 3])
+
+
+def test_trim_search_takes_the_mean_of_the_arrays(monkeypatch, capsys):
+    calls = []
+
+    def offsets(name, temperatures, steps, supplies):
+        calls.append((name, steps))
+        if name == "before":
+            return [[2.0, 4.0]]
+        return [[0.1, -0.1] * len(supplies) for _ in temperatures]
+
+    monkeypatch.setattr(trim, "path_offsets", offsets)
+    assert trim.main() == 0
+    found = printed(capsys)
+    # the mean, 3 LSB, is 3.5 steps, so 4 steps down; the worse array alone would ask for 5, the first for 2
+    assert calls == [("before", 0), ("after", -4), ("extremes", -4)]
+    assert found["trim_steps"] == -4
+    assert found["offset_untrimmed_lsb"] == 4.0
+    assert found["offset_trimmed_lsb"] == pytest.approx(0.1)
 
 
 def ideal_taps():
@@ -406,23 +533,23 @@ def test_hold_post_known_spike_and_step(tmp_path, capsys):
     assert found["code_0544_tap_lo_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_hold_post_taps_and_the_two_reset_edges_apart(tmp_path, capsys):
-    # at 512 the output moves 0.3 LSB after s2 and 0.6 LSB after s7, tap 8 moves 4 and 2 LSB;
-    # at 981 the upper tap (VREFH) stays and the lower one (T15) moves 3 LSB
+def test_hold_post_taps_and_the_idle_edges_apart(tmp_path, capsys):
+    # at 512 the output moves 0.3 LSB after s2 and 0.6 LSB after s11, tap 8 moves 4 and 2 LSB;
+    # at 981 the upper tap (VREFH) stays and the lower one (T15) moves 3 LSB at s9
     state = 62.5e-9
 
     def value(code, previous, index, into):
         kick = 0.0
         if code == 512:
             kick = 0.3 * LSB if 2 * state + 10e-9 <= into < 2 * state + 30e-9 else 0.0
-            kick += 0.6 * LSB if 7 * state + 10e-9 <= into < 7 * state + 30e-9 else 0.0
+            kick += 0.6 * LSB if 11 * state + 10e-9 <= into < 11 * state + 30e-9 else 0.0
         return ideal(code) + kick
 
     def tap(name, code, into):
         kick = 0.0
         if name == "t8" and code == 512:
             kick = 4 * LSB if 2 * state <= into < 2 * state + 10e-9 else 0.0
-            kick -= 2 * LSB if 7 * state <= into < 7 * state + 10e-9 else 0.0
+            kick -= 2 * LSB if 11 * state <= into < 11 * state + 10e-9 else 0.0
         if name == "t15" and code == 981:
             kick = 3 * LSB if 9 * state <= into < 9 * state + 10e-9 else 0.0
         return steady_taps(name, code, into) + kick
@@ -431,19 +558,44 @@ def test_hold_post_taps_and_the_two_reset_edges_apart(tmp_path, capsys):
     post.hold(tmp_path)
     found = printed(capsys)
     assert found["code_0512_s2_vout_lsb"] == pytest.approx(0.3, abs=0.02)
-    assert found["code_0512_s7_vout_lsb"] == pytest.approx(0.6, abs=0.02)
-    assert found["code_0512_s2_tap_lsb"] == pytest.approx(4, abs=0.05)
-    assert found["code_0512_s7_tap_lsb"] == pytest.approx(2, abs=0.05)
+    assert found["code_0512_s11_vout_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert found["code_0512_s7_vout_lsb"] == pytest.approx(0.0, abs=0.02)
+    assert found["code_0512_s2_tap_lo_lsb"] == pytest.approx(4, abs=0.05)
+    assert found["code_0512_s11_tap_lo_lsb"] == pytest.approx(2, abs=0.05)
+    assert found["code_0512_s1_tap_lo_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["code_0512_s2_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
     assert found["code_0512_tap_lo_lsb"] == pytest.approx(4, abs=0.05)
     assert found["code_0512_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
+    assert "code_0511_s2_vout_lsb" not in found
     assert found["deviation_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert found["handover_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["after_handover_lsb"] == pytest.approx(0.6, abs=0.02)
 
     synthetic_record(tmp_path, "hold_ends", value, tap)
     post.hold(tmp_path, "hold_ends")
     found = printed(capsys)
     assert found["code_0981_tap_lo_lsb"] == pytest.approx(3, abs=0.05)
+    assert found["code_0981_s9_tap_lo_lsb"] == pytest.approx(3, abs=0.05)
     assert found["code_0981_tap_hi_lsb"] == pytest.approx(0, abs=0.01)
+    assert found["code_0981_vrefh_lsb"] == pytest.approx(0, abs=0.01)
     assert found["deviation_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_hold_post_keeps_the_handover_part_apart(tmp_path, capsys):
+    # a dip of 0.25 LSB 4 ns after each period starts, and 0.1 LSB late in the period at code 526
+    def value(code, previous, index, into):
+        dip = -0.25 * LSB if 3e-9 <= into < 6e-9 else 0.0
+        late = 0.1 * LSB if code == 526 and 600e-9 <= into < 620e-9 else 0.0
+        return ideal(code) + dip + late
+
+    synthetic_record(tmp_path, "hold", value, lambda name, code, into: steady_taps(name, code, into))
+    post.hold(tmp_path)
+    found = printed(capsys)
+    assert found["handover_lsb"] == pytest.approx(0.25, abs=0.01)
+    assert found["after_handover_lsb"] == pytest.approx(0.1, abs=0.01)
+    assert found["code_0511_after_handover_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert found["code_0526_after_handover_lsb"] == pytest.approx(0.1, abs=0.01)
+    assert found["deviation_lsb"] == pytest.approx(0.25, abs=0.01)
 
 
 def test_hold_post_fails_without_taps(tmp_path):

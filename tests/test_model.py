@@ -53,7 +53,7 @@ def test_model_parameters_come_in_the_count_the_model_reads():
     rises = {(array, k, code): 0.0 for array in "ab" for k in range(16) for code in [0]}
     rises.update({(array, model.WEIGHT_SEGMENT, 1 << bit): 0.0375 * (1 << bit) / 64 for array in "ab" for bit in range(6)})
     values = model.parameters(taps, rises, [0.0] * 17, 30.0, {"a": 4000.0, "b": 4000.0})
-    assert len(values) == 17 + 17 + 2 * (6 + 16 + 2) + 1
+    assert len(values) == 17 + 17 + 17 + 2 * (6 + 16 + 2) + 1
     named = dict(values)
     assert named["a_bit5"] == pytest.approx(2000.0)
     assert named["a_total"] == pytest.approx(4000.0)
@@ -81,3 +81,18 @@ def test_logic_bench_judge():
             run_logic.judge(0, text)
     with pytest.raises(run_logic.BenchError):
         run_logic.judge(1, "checks = 1348\nfailures = 0\n")
+
+
+def test_release_term_scales_with_the_parasitic_and_keeps_its_size_either_way():
+    values = dict(ideal_values())
+    for array in "ab":
+        values[f"{array}_parasitic"] = 40.0
+    values["coarse7"] = values["tap7"] + 2e-3
+    # 40 fF of 4040 fF times 2 mV is 0.0198 mV, 0.0338 LSB
+    assert model.release_term(list(values.items())) == pytest.approx(40 / 4040 * 2e-3 / LSB)
+    values["coarse7"] = values["tap7"] - 2e-3
+    values["coarse3"] = values["tap3"] + 1e-3
+    assert model.release_term(list(values.items())) == pytest.approx(40 / 4040 * 2e-3 / LSB)
+    assert model.release_term(ideal_values()) == 0.0
+    with pytest.raises(KeyError):
+        model.release_term([(name, value) for name, value in ideal_values() if name != "coarse5"])

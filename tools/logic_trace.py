@@ -15,11 +15,12 @@ LOGIC_DELAY = 50e-12
 OUTPUT_EDGE = 80e-12
 
 # the co-simulation's output vector, most significant bit first, as bacorda.spice wires it
-OUTPUT_LINES = ([f"hb{bit}" for bit in range(5, -1, -1)] + [f"lb{bit}" for bit in range(5, -1, -1)]
+OUTPUT_LINES = ([f"sc{bit}" for bit in range(3, -1, -1)] + ["pb", "pa"]
+                + [f"hb{bit}" for bit in range(5, -1, -1)] + [f"lb{bit}" for bit in range(5, -1, -1)]
                 + [f"ha{bit}" for bit in range(5, -1, -1)] + [f"la{bit}" for bit in range(5, -1, -1)]
                 + [f"sb{bit}" for bit in range(3, -1, -1)] + [f"sa{bit}" for bit in range(3, -1, -1)]
                 + ["rstb_q", "rsta_q", "sel_q", "sync_q"])
-OUTPUT_BUS = "{hi_b, lo_b, hi_a, lo_a, seg_b, seg_a, rst_b, rst_a, sel, sync}"
+OUTPUT_BUS = "{seg_c, pre_b, pre_a, hi_b, lo_b, hi_a, lo_a, seg_b, seg_a, rst_b, rst_a, sel, sync}"
 
 
 class TraceError(Exception):
@@ -34,7 +35,7 @@ def testbench(events, stop):
     """An Icarus bench that applies (time, signal, value) input events and prints every output change."""
     # the inputs start unknown and take their levels at time 0, so that reset sees its falling edge
     lines = ["`timescale 1ps/1ps", "module replay;", "    logic clk, rst_n;", "    logic [9:0] code;",
-             "    logic sync, sel, rst_a, rst_b;", "    logic [3:0] seg_a, seg_b;",
+             "    logic sync, sel, rst_a, rst_b;", "    logic [3:0] seg_a, seg_b, seg_c;", "    logic pre_a, pre_b;",
              "    logic [5:0] lo_a, hi_a, lo_b, hi_b;", "",
              "    conv_ctrl control (.*);", "",
              f"    always @({OUTPUT_BUS}) $display(\"%0t %b\", $time, {OUTPUT_BUS});", "",
@@ -52,7 +53,7 @@ def testbench(events, stop):
 
 
 def run(events, stop):
-    """[(time in s, 36-bit output bus as a string, MSB first)] from the RTL, the first at time 0."""
+    """[(time in s, 42-bit output bus as a string, MSB first)] from the RTL, the first at time 0."""
     with tempfile.TemporaryDirectory() as folder:
         bench = Path(folder) / "replay.sv"
         bench.write_text(testbench(events, stop))
@@ -105,4 +106,27 @@ def sources(changes, level="{vdd}"):
                 points += [(start, points[-1][1]), (start + OUTPUT_EDGE, bus[index])]
         body = " ".join(f"{time:.12g} {level if value == '1' else 0}" for time, value in points)
         found.append(f"vlogic_{name} {name} 0 pwl({body})")
+    return found
+
+
+def levels(changes):
+    """{line: [(time, 0 or 1), ...]}, a point where each line starts to move, LOGIC_DELAY after the logic."""
+    found = {}
+    for index, name in enumerate(OUTPUT_LINES):
+        points = [(0.0, int(changes[0][1][index]))]
+        for time, bus in changes[1:]:
+            if int(bus[index]) != points[-1][1]:
+                points.append((time + LOGIC_DELAY, int(bus[index])))
+        found[name] = points
+    return found
+
+
+def segments(changes, array):
+    """[(time, segment)] of an array's tree (a, b, or c for the coarse tree), from its four select lines."""
+    first = OUTPUT_LINES.index(f"s{array}3")
+    found = []
+    for time, bus in changes:
+        segment = int(bus[first:first + 4], 2)
+        if not found or found[-1][1] != segment:
+            found.append((time + LOGIC_DELAY if found else 0.0, segment))
     return found

@@ -110,3 +110,37 @@ class Sheet:
 
     def write(self):
         print("\n".join(self.lines))
+
+
+LV_NMOS, LV_PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+def transmission_gate(sheet, names, side, other, gate_n, gate_p, width, length, note, at):
+    x, y = at
+    sheet.mos(LV_NMOS, names[0], side, gate_n, other, "VSS", width, length, note, at=(x, y))
+    sheet.mos(LV_PMOS, names[1], other, gate_p, side, "VDD", width, length, note, at=(x + 200, y))
+
+
+def select_tree(sheet, taps, output, name, widths, length, x_tree, reasons, loads):
+    # S0 picks within each tap pair and S3 drives the output; loads are (internal, output) in fF
+    sheet.text(x_tree, -320, f"{name} tree, {taps[0]} to {taps[-1]}", 0.5)
+    inputs = taps
+    count = 0
+    for level in range(4):
+        x = x_tree + level * 480
+        width = widths[level]
+        sheet.text(x, -120, f"S{level} level, w {number(width)} um")
+        nodes = []
+        for pair in range(len(inputs) // 2):
+            node = output if level == 3 else f"{name.lower()}_{level + 1}_{pair}"
+            nodes.append(node)
+            for state, tap in enumerate(inputs[2 * pair:2 * pair + 2]):
+                gate_n, gate_p = (f"S{level}", f"S{level}N") if state else (f"S{level}N", f"S{level}")
+                y = (2 * pair + state) * 140 * 2 ** level
+                transmission_gate(sheet, (f"M{count + 1}{name}", f"M{count + 2}{name}"), tap, node, gate_n, gate_p,
+                                  width, length, reasons[level], (x, y))
+                count += 2
+            y_load = int((2 * pair + 0.5) * 140 * 2 ** level)
+            femtofarads, note = loads[1] if level == 3 else loads[0]
+            sheet.wire_load(f"C{len(nodes)}{name}{level + 1}", node, femtofarads, note, at=(x + 380, y_load))
+        inputs = nodes
