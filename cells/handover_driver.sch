@@ -17,42 +17,51 @@ T {MPFA 6/0.4} 360 -345 0 0 0.25 0.25 {}
 T {feedback input at the output end, 6 um
 to keep the float near 0.2 ns at ss_cold} 360 -328 0 0 0.2 0.2 {}
 T {MNSA 0.5/0.45} 80 -95 0 0 0.25 0.25 {}
-T {small, the gate line only
-drives MP1A and MN1A} 80 -78 0 0 0.2 0.2 {}
+T {small, the gate line drives only
+MP1A, MN1A, MP3A and MN4A} 80 -78 0 0 0.2 0.2 {}
 T {MNFA 0.5/0.45} 430 -95 0 0 0.25 0.25 {}
 T {as MNSA} 430 -78 0 0 0.2 0.2 {}
 T {CMA 0.5f} -80 -330 0 0 0.25 0.25 {}
 T {stack node, diffusion
 and 5 um of Metal1} -80 -313 0 0 0.2 0.2 {}
-T {CGA 1f} 575 -185 0 0 0.25 0.25 {}
-T {local Metal1,
-about 10 um} 575 -168 0 0 0.2 0.2 {}
+T {CGA 3f} 575 -185 0 0 0.25 0.25 {}
+T {Metal1 and Metal2 to MP1A, MN1A
+and across to the dummy driver,
+about 30 um} 575 -168 0 0 0.2 0.2 {}
 T {MP1A 3/0.4} 860 -345 0 0 0.25 0.25 {}
-T {buffers the NOR, which
-only drives this pair} 860 -328 0 0 0.2 0.2 {}
+T {buffers the NOR, which drives only
+this pair, MP3A and MN4A} 860 -328 0 0 0.2 0.2 {}
 T {MN1A 3/0.45} 860 -95 0 0 0.25 0.25 {}
 T {as MP1A} 860 -78 0 0 0.2 0.2 {}
 T {CNA 1f} 1055 -185 0 0 0.25 0.25 {}
 T {local Metal1 to MP2A
 and MN2A, about 10 um} 1055 -168 0 0 0.2 0.2 {}
 T {MP2A 5/0.4} 1360 -345 0 0 0.25 0.25 {}
-T {with MN2A drives the switch, the
-dummy inverter and the other NOR} 1360 -328 0 0 0.2 0.2 {}
+T {with MN2A drives the switch,
+MN3A and the other NOR} 1360 -328 0 0 0.2 0.2 {}
 T {MN2A 5/0.45} 1360 -95 0 0 0.25 0.25 {}
 T {as MP2A} 1360 -78 0 0 0.2 0.2 {}
 T {CSA 2f} 1615 -185 0 0 0.25 0.25 {}
 T {HO to the switch in cdac_pair
 and the other NOR, about 20 um} 1615 -168 0 0 0.2 0.2 {}
-T {MP3A 1.5/0.4} 1980 -405 0 0 0.25 0.25 {}
-T {the dummies follow their own switch gate
-one stage later. An opening switch's
-charge is taken back within that stage,
-and a closing switch meets its dummies'
-charge with the array already on VIN, so
-nothing lands on VIN alone while it floats} 1980 -388 0 0 0.2 0.2 {}
-T {MN3A 1.5/0.45} 1980 -95 0 0 0.25 0.25 {}
-T {as MP3A, small since the two
-dummies are 0.3 um each} 1980 -78 0 0 0.2 0.2 {}
+T {MP3A 6/0.4} 1980 -405 0 0 0.25 0.25 {}
+T {gate on GA, which falls two stages before
+HO_A, so it is on when HO_A falls and HON_A
+rises with the switch gate: the dummies form
+as the channel goes. An inverter on HO_A
+lagged by 50 ps and left 0.25 LSB at VOUT.
+6 um against MN3A sets the crossing} 1980 -388 0 0 0.2 0.2 {}
+T {MN3A 2/0.45} 1980 -95 0 0 0.25 0.25 {}
+T {holds HON_A low against MP3A
+until HO_A falls; at 1.5 um
+HON_A led by 45 ps} 1980 -78 0 0 0.2 0.2 {}
+T {MN4A 0.4/0.45} 2640 -95 0 0 0.25 0.25 {}
+T {weak, on GA: starts HON_A down
+before HO_A rises, so the dummies
+release as the channel forms.
+Without it HON_A lagged 27 ps;
+0.6 um more than doubles the
+spike at VOUT} 2640 -78 0 0 0.2 0.2 {}
 T {CHA 2f} 2275 -185 0 0 0.25 0.25 {}
 T {HON to the two dummies
 in cdac_pair, about 20 um} 2275 -168 0 0 0.2 0.2 {}
@@ -66,7 +75,7 @@ T {MNFB 0.5/0.45} 430 705 0 0 0.25 0.25 {}
 T {as MNFA} 430 722 0 0 0.2 0.2 {}
 T {CMB 0.5f} -80 470 0 0 0.25 0.25 {}
 T {as CMA} -80 487 0 0 0.2 0.2 {}
-T {CGB 1f} 575 615 0 0 0.25 0.25 {}
+T {CGB 3f} 575 615 0 0 0.25 0.25 {}
 T {as CGA} 575 632 0 0 0.2 0.2 {}
 T {MP1B 3/0.4} 860 455 0 0 0.25 0.25 {}
 T {as MP1A} 860 472 0 0 0.2 0.2 {}
@@ -80,10 +89,12 @@ T {MN2B 5/0.45} 1360 705 0 0 0.25 0.25 {}
 T {as MN2A} 1360 722 0 0 0.2 0.2 {}
 T {CSB 2f} 1615 615 0 0 0.25 0.25 {}
 T {as CSA} 1615 632 0 0 0.2 0.2 {}
-T {MP3B 1.5/0.4} 1980 455 0 0 0.25 0.25 {}
+T {MP3B 6/0.4} 1980 455 0 0 0.25 0.25 {}
 T {as MP3A} 1980 472 0 0 0.2 0.2 {}
-T {MN3B 1.5/0.45} 1980 705 0 0 0.25 0.25 {}
+T {MN3B 2/0.45} 1980 705 0 0 0.25 0.25 {}
 T {as MN3A} 1980 722 0 0 0.2 0.2 {}
+T {MN4B 0.4/0.45} 2640 705 0 0 0.25 0.25 {}
+T {as MN4A} 2640 722 0 0 0.2 0.2 {}
 T {CHB 2f} 2275 615 0 0 0.25 0.25 {}
 T {as CHA} 2275 632 0 0 0.2 0.2 {}
 N -100 -500 300 -500 {lab=VDDH}
@@ -122,6 +133,11 @@ N 1340 40 1600 40 {lab=VSS}
 N 1600 40 1920 40 {lab=VSS}
 N 1920 40 1960 40 {lab=VSS}
 N 1960 40 2260 40 {lab=VSS}
+N 2260 40 2580 40 {lab=VSS}
+N 2580 40 2620 40 {lab=VSS}
+N 2580 -90 2580 40 {lab=VSS}
+N 2580 -120 2620 -120 {lab=VSS}
+N 2620 -120 2620 40 {lab=VSS}
 N 60 -290 60 40 {lab=VSS}
 N 300 -90 300 40 {lab=VSS}
 N 300 -120 340 -120 {lab=VSS}
@@ -164,13 +180,13 @@ N 1220 -120 1260 -120 {lab=GN_A}
 N 1300 -270 1300 -220 {lab=HO_A}
 N 1300 -220 1300 -150 {lab=HO_A}
 N 1600 -220 1840 -220 {lab=HO_A}
-N 1840 -300 1880 -300 {lab=HO_A}
-N 1840 -300 1840 -220 {lab=HO_A}
 N 1840 -220 1840 -120 {lab=HO_A}
 N 1840 -120 1880 -120 {lab=HO_A}
 N 1920 -270 1920 -220 {lab=HON_A}
 N 1920 -220 1920 -150 {lab=HON_A}
-N 2260 -220 2460 -220 {lab=HON_A}
+N 2260 -220 2580 -220 {lab=HON_A}
+N 2580 -220 2700 -220 {lab=HON_A}
+N 2580 -220 2580 -150 {lab=HON_A}
 N -100 300 300 300 {lab=VDDH}
 N 300 300 340 300 {lab=VDDH}
 N 340 300 800 300 {lab=VDDH}
@@ -207,6 +223,11 @@ N 1340 840 1600 840 {lab=VSS}
 N 1600 840 1920 840 {lab=VSS}
 N 1920 840 1960 840 {lab=VSS}
 N 1960 840 2260 840 {lab=VSS}
+N 2260 840 2580 840 {lab=VSS}
+N 2580 840 2620 840 {lab=VSS}
+N 2580 710 2580 840 {lab=VSS}
+N 2580 680 2620 680 {lab=VSS}
+N 2620 680 2620 840 {lab=VSS}
 N 60 510 60 840 {lab=VSS}
 N 300 710 300 840 {lab=VSS}
 N 300 680 340 680 {lab=VSS}
@@ -249,13 +270,13 @@ N 1220 680 1260 680 {lab=GN_B}
 N 1300 530 1300 580 {lab=HO_B}
 N 1300 580 1300 650 {lab=HO_B}
 N 1600 580 1840 580 {lab=HO_B}
-N 1840 500 1880 500 {lab=HO_B}
-N 1840 500 1840 580 {lab=HO_B}
 N 1840 580 1840 680 {lab=HO_B}
 N 1840 680 1880 680 {lab=HO_B}
 N 1920 530 1920 580 {lab=HON_B}
 N 1920 580 1920 650 {lab=HON_B}
-N 2260 580 2460 580 {lab=HON_B}
+N 2260 580 2580 580 {lab=HON_B}
+N 2580 580 2700 580 {lab=HON_B}
+N 2580 580 2580 650 {lab=HON_B}
 N 560 -220 560 -200 {lab=GA}
 N 1040 -220 1040 -200 {lab=GN_A}
 N 1600 -220 1600 -200 {lab=HO_A}
@@ -274,10 +295,10 @@ N 1300 580 1600 580 {lab=HO_B}
 N 1920 580 2260 580 {lab=HON_B}
 C {ipin.sym} -100 -400 0 0 {name=p_sel lab=SEL}
 C {ipin.sym} -100 400 0 0 {name=p_seln lab=SELN}
-C {opin.sym} 2460 -270 0 0 {name=p_ho_a lab=HO_A}
-C {opin.sym} 2460 -220 0 0 {name=p_hon_a lab=HON_A}
-C {opin.sym} 2460 530 0 0 {name=p_ho_b lab=HO_B}
-C {opin.sym} 2460 580 0 0 {name=p_hon_b lab=HON_B}
+C {opin.sym} 2700 -270 0 0 {name=p_ho_a lab=HO_A}
+C {opin.sym} 2700 -220 0 0 {name=p_hon_a lab=HON_A}
+C {opin.sym} 2700 530 0 0 {name=p_ho_b lab=HO_B}
+C {opin.sym} 2700 580 0 0 {name=p_hon_b lab=HON_B}
 C {iopin.sym} -100 -500 0 1 {name=p_vddh lab=VDDH}
 C {iopin.sym} -100 840 0 1 {name=p_vss lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -400 0 0 {name=MPSA l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u hide_texts=true}
@@ -288,9 +309,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=MP1A l=0.4u w=3u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -120 0 0 {name=MN1A l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -300 0 0 {name=MP2A l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -120 0 0 {name=MN2A l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u hide_texts=true}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=MP3A l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -120 0 0 {name=MN3A l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 560 -170 0 0 {name=CGA model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=MP3A l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -120 0 0 {name=MN3A l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 -120 0 0 {name=MN4A l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.136p ad=0.136p ps=1.48u pd=1.48u hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 560 -170 0 0 {name=CGA model=cparasitic C=3f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 60 -320 0 0 {name=CMA model=cparasitic C=0.5f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 1040 -170 0 0 {name=CNA model=cparasitic C=1f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 2260 -170 0 0 {name=CHA model=cparasitic C=2f spiceprefix=X hide_texts=true}
@@ -308,9 +330,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 780 500 0 0 {name=MP1B l=0.4u w=3u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 680 0 0 {name=MN1B l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u hide_texts=true}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 500 0 0 {name=MP2B l=0.4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u hide_texts=true}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 680 0 0 {name=MN2B l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u hide_texts=true}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 500 0 0 {name=MP3B l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u hide_texts=true}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 680 0 0 {name=MN3B l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u hide_texts=true}
-C {sg13g2_pr/cap_cpara.sym} 560 630 0 0 {name=CGB model=cparasitic C=1f spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 500 0 0 {name=MP3B l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 680 0 0 {name=MN3B l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 680 0 0 {name=MN4B l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.136p ad=0.136p ps=1.48u pd=1.48u hide_texts=true}
+C {sg13g2_pr/cap_cpara.sym} 560 630 0 0 {name=CGB model=cparasitic C=3f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 60 480 0 0 {name=CMB model=cparasitic C=0.5f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 1040 630 0 0 {name=CNB model=cparasitic C=1f spiceprefix=X hide_texts=true}
 C {sg13g2_pr/cap_cpara.sym} 2260 630 0 0 {name=CHB model=cparasitic C=2f spiceprefix=X hide_texts=true}
@@ -326,3 +349,7 @@ C {lab_wire.sym} 800 -245 0 0 {name=ln3 sig_type=std_logic lab=GN_A}
 C {lab_wire.sym} 300 440 0 0 {name=ln4 sig_type=std_logic lab=MID_B}
 C {lab_wire.sym} 300 555 0 0 {name=ln5 sig_type=std_logic lab=GB}
 C {lab_wire.sym} 800 555 0 0 {name=ln6 sig_type=std_logic lab=GN_B}
+C {lab_pin.sym} 1880 -300 0 0 {name=l11 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 2540 -120 0 0 {name=l12 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1880 500 0 0 {name=l13 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 2540 680 0 0 {name=l14 sig_type=std_logic lab=GB}

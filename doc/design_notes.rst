@@ -121,6 +121,34 @@ Handover charge of the first sizing
   conducted. A strong NMOS in the gate inverter, a slower complement rise and wider NOR devices
   cut the float from 0.20 ns to 0.15 ns and the step to under 0.13 LSB.
 
+Handover spike at VOUT
+  At every code VOUT dipped 0.20 to 0.26 LSB about 3.6 ns after each period started, against a
+  handover share of 0.1 LSB. The opening switch's gate falls from 3.6 V to 0.7 V in about 100 ps,
+  and the VIN-side half of its channel charge (about 1.5 fC) lands on the buffer node, which has
+  only 14 to 15 fF of its own at these speeds because the input pair sits behind the 20 kOhm
+  resistor. The dummies took their gate from an inverter on the switch gate and crossed mid-rail
+  50 to 64 ps late, so VIN dipped by about 107 mV at ff_hot before they took the charge back,
+  and the closing switch's channel formed 30 ps before its own dummies released theirs. The
+  uncancelled charge times the float (0.002 to 0.038 fC ns) did not tell the first driver from a
+  good one, and what matters is the dummy gate's timing against its own switch gate. Measured on
+  a block bench of the analog core with static logic lines at ff_hot and code 0: a float cut
+  from 129 to 103 ps left 0.23 LSB, 5 fF more on VIN 0.21 LSB, and no sizing of the old dummy
+  inverter brought the lag under 33 ps (0.18 LSB at best). The dummy driver now takes its PMOS
+  gate (6 um) from the NOR output, two stages ahead of the switch gate, and its NMOS (2 um) from
+  the switch gate, with a 0.4 um NMOS on the NOR output beside it, so the dummy gate crosses
+  mid-rail within 12 ps of the switch gate on both edges. The block bench gives 0.034, 0.044 and
+  0.051 LSB at ff_hot, tt and ss_cold. The optimum is narrow: the 0.4 um NMOS at 0.6 um gives
+  0.083 LSB and the dummy NMOS at 1.5 um 0.17 LSB. The float grew to 160 to 220 ps, as the 6 um
+  PMOS loads the gate line, and every handover still breaks before it makes.
+
+Time step collapse at ss_cold start-up with the new dummy driver
+  With the dummy driver above, the start-up bench's whole-circuit ramp at ss_cold stopped on a
+  time step too small at 0.37 us, with VDDH near 1.1 V. Three small changes each let it run
+  through (the 0.4 um NMOS at 0.6 um, 4 fF on the dummy gate line, 3 fF on the NOR output). The
+  NOR output now drives the 6 um dummy PMOS as well as the first inverter, so its wire estimate
+  was raised from 1.5 to 3 fF for about 30 um of Metal1 and Metal2, which runs through and keeps
+  the spike at 0.035 LSB at ff_hot and 0.054 LSB at ss_cold on the block bench.
+
 Shifter too slow under the handover driver
   With 2 um long latch PMOS the shifted select took 7.9 ns at ss, VDDH 3.0 V, 85 C. They are now
   1.5 um long, which gives 6.1 ns there and still flips at VDD 0.9 V with VDDH 3.6 V, -40 C, slow

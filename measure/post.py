@@ -7,11 +7,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import dac
+from . import dac, handover
 from .waves import LSB, MeasureError, at, read_reads, read_schedule, read_wrdata
 
 ARRAY_CAPACITANCE = 64 * 62.5e-15
 HANDOVER_WINDOW = 20e-9
+HOLD_LEAD = 3
 EDGE_CODES = (43, 512, 981)
 EDGE_STATES = (1, 2, 7, 8, 9, 11)
 ROOT = Path(__file__).resolve().parent.parent
@@ -179,8 +180,9 @@ def hold(folder, bench="hold"):
     state = period / 16
     worst, peaks, areas, steps, start = 0.0, [], [], {"a": [], "b": []}, 0
     handover_parts = {"handover": 0.0, "after_handover": 0.0}
-    for code, periods in schedule:
-        begin, end = start + 3, start + periods
+    for number, (code, periods) in enumerate(schedule):
+        # the first code also waits out the buffer's settling from the reset level
+        begin, end = start + HOLD_LEAD + (number == 0), start + periods
         ends = [period_end(first, period, before, index) for index in range(begin, end)]
         window_start, window_stop = first + begin * period, first + end * period
         figure = excursion(times, vout, window_start, window_stop, ends) / LSB
@@ -231,6 +233,16 @@ def hold(folder, bench="hold"):
     print(f"deviation_lsb = {worst:.6g}")
     for part, found in handover_parts.items():
         print(f"{part}_lsb = {found:.6g}")
+    if names:
+        # the float between the two handover gates, from the first period on
+        gate_times, (gate_a, gate_b) = read_wrdata(Path(folder) / "gates.txt", 2)
+        if len(gate_times) != len(times):
+            raise MeasureError("gates.txt and wave.txt hold different time points")
+        keep = [index for index, time in enumerate(times) if time >= first - 10e-9]
+        found = handover.handovers([times[i] for i in keep], [gate_a[i] for i in keep], [gate_b[i] for i in keep],
+                                   [vin[i] for i in keep])
+        print(f"float_ns = {handover.worst_float(found) * 1e9:.6g}")
+        print(f"handovers = {len(found)}")
     print(f"glitch_peak_lsb = {dac.worst(peaks) / LSB:.6g}")
     print(f"glitch_area_lsb_ns = {dac.worst(areas) / LSB * 1e9:.6g}")
     both = steps["a"] + steps["b"]

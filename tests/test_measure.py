@@ -485,6 +485,21 @@ def synthetic_record(tmp_path, bench, value, tap=None):
         vout.append(value(code, previous, index, t - first - index * period))
         select.append(3.3 if index % 2 == 0 else 0.0)
     write_wave(tmp_path / "wave.txt", times, vout, vout, select, sync_pulses(times, first, period))
+    # handover gates: the array giving up the buffer falls over one sample, the other rises over
+    # the next, so the float is 2 ns times twice the switch level (VIN + 0.75 V) over 3.6 V
+    gates = {"a": [], "b": []}
+    for step, t in enumerate(times):
+        index = int((t - first) // period) if t >= first else -1
+        driving = "b" if index % 2 == 0 else "a"
+        into = t - first - index * period if index >= 0 else period
+        for array in "ab":
+            level = 3.6 if array == driving else 0.0
+            if 0 <= into < 1e-12:
+                level = 3.6 if array != driving else 0.0
+            if 1e-12 <= into < 2.5e-9 and array == driving:
+                level = 0.0
+            gates[array].append(level)
+    write_wave(tmp_path / "gates.txt", times, gates["a"], gates["b"])
     if tap:
         columns = []
         for name in post.tap_names(bench):
@@ -570,6 +585,8 @@ def test_hold_post_taps_and_the_idle_edges_apart(tmp_path, capsys):
     assert found["deviation_lsb"] == pytest.approx(0.6, abs=0.02)
     assert found["handover_lsb"] == pytest.approx(0.0, abs=0.01)
     assert found["after_handover_lsb"] == pytest.approx(0.6, abs=0.02)
+    # VIN near 0.55 V: a level of 1.30 V, crossed 0.72 of a sample late and 0.36 of one early
+    assert found["float_ns"] == pytest.approx(2 * 2 * 1.31 / 3.6, abs=0.03)
 
     synthetic_record(tmp_path, "hold_ends", value, tap)
     post.hold(tmp_path, "hold_ends")

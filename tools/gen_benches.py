@@ -45,6 +45,12 @@ def dnl_schedule(pairs, before, after):
     return plan + [(code, 3, [2, 3]) for code in after]
 
 
+def hold_schedule(codes, periods):
+    """Codes held for a number of periods each; the first one period longer, because at ss_cold the
+    buffer is still settling from the reset level three periods after the first capture."""
+    return [(code, periods + (index == 0)) for index, code in enumerate(codes)]
+
+
 TAPS = ["vrefl", "t1", "t7", "t8", "t9", "t15", "vrefh"]
 SUPPLY_CODES = [0, 1023, 341, 682, 43, 981, 512, 511, 255, 768, 100, 900]
 
@@ -67,15 +73,15 @@ BENCHES = {
     # left an array that still remembered the code before, and codes 526 and 544 read 0.1 LSB more
     # at ff_hot
     "hold": {"title": "bacorda hold bench: mid-string codes held for ten periods",
-             "schedule": [(code, 13) for code in HOLD_CODES], "tail": 0},
+             "schedule": hold_schedule(HOLD_CODES, 13), "tail": 0},
     "hold_ends": {"title": "bacorda hold bench: codes beside the string ends held for ten periods",
-                  "schedule": [(code, 13) for code in HOLD_END_CODES], "tail": 0},
+                  "schedule": hold_schedule(HOLD_END_CODES, 13), "tail": 0},
     # the held mid-string codes at the worst crossing, with the references behind 100 Ohm each
     "hold_reference": {"title": "bacorda hold bench: mid-string codes held through 100 Ohm references",
-                       "schedule": [(code, 13) for code in HOLD_REFERENCE_CODES], "tail": 0},
+                       "schedule": hold_schedule(HOLD_REFERENCE_CODES, 13), "tail": 0},
     "supply": {"title": "bacorda supply bench: a new code every period", "schedule": [(code, 1) for code in SUPPLY_CODES], "tail": 0},
     "crossed": {"title": "bacorda crossed-supply bench: codes held with the core rail low and VDDH high",
-                "schedule": [(1023, 6), (0, 6)], "tail": 0},
+                "schedule": hold_schedule([1023, 0], 6), "tail": 0},
 }
 
 
@@ -158,10 +164,9 @@ def deck(name, spec, replayed=None):
             *(f"vtrim{bit} trim{bit} 0 0" for bit in range(5)),
             "",
             "* KLU solves the whole circuit about 8% faster; the global options keep the default solver,",
-            "* which AC analysis needs. trtol keeps its default of 7, since no XSPICE device forces it to 1",
-            "* here: against trtol 1 a held code at ff_hot read the same hold figure within 0.004 LSB and",
-            "* its period ends within 0.02 LSB, in 44% less time",
-            ".option klu",
+            "* which AC analysis needs. trtol 1 as the co-simulation forces it: at the default 7 the time",
+            "* step collapsed a few ns after a handover at ff_hot",
+            ".option klu trtol=1",
             "",
             "xdut vdd vddh 0 vrefh vrefl " + " ".join(f"trim{bit}" for bit in range(5)) + " sync vout "
             + " ".join(logic_trace.OUTPUT_LINES) + " bacorda_core",
