@@ -92,7 +92,7 @@ rules: build/layout/cdac_pair.gds
 crossings: all
 	$(PYTHON) tools/crossings.py
 
-# held codes 511 and 512 at ff_hot through 10, 100 and 300 Ohm references, outside CI
+# held codes 511 and 512 at the 100 Ohm hold row's crossing through 10, 100 and 300 Ohm references, outside CI
 .PHONY: reference-sweep
 reference-sweep: all
 	$(PYTHON) tools/reference_sweep.py

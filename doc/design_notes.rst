@@ -325,7 +325,10 @@ Kick of the idle array through the shared taps
   belongs to that build. The fine string is now 8 kOhm in 500 ohm units (rppd 3.9 x 7.24 um,
   75 uA from the references). The idle array's buses are put on a private 32 kOhm coarse string,
   ref_coarse, through a coarse_tree of 6 um switches and the bus mux in each switch_tree from s1
-  to s10, and go back to the fine tree at s11, so the fine taps supply only the residual.
+  to s10, and go back to the fine tree at s11, so the fine taps supply only the residual. In the
+  full CI run of commit 6f15b86 the hold bench reads 0.045, 0.045 and 0.053 LSB at tt, ss_cold and
+  ff_hot for codes 511 to 544, and 0.059, 0.078 and 0.053 LSB for codes 0, 43, 981 and 1023, with
+  103.7 uA from the references.
 
 Bus mux balanced on a 1 pF bus
   The first bus mux (fine side 2 um, dummy 1 um, coarse side 2.2 um) was balanced on a block
@@ -449,13 +452,14 @@ Whole-circuit CPU after two-step charging
   The coarse string, the coarse tree and the two bus muxes raised the replayed whole-circuit
   rate by 27% (the settle deck at tt, 185 s against 146 s run side by side on the same machine),
   and reading both arrays in the trim bench added 25% to 48% to each sample (Newton iterations
-  19,611 against 28,964 at tt). Against the CPU total of the previous build (131 minutes) that
-  came to about 165 minutes. The replayed decks had kept trtol at 1, as the co-simulation forces
+  19,611 against 28,964 at tt). The replayed decks keep trtol at 1, as the co-simulation forces
   it, although no XSPICE device is left in them. At the default of 7 a short run of codes 981
-  and 43 at ff_hot took 85 s against 152 s, the hold figure moved by 0.004 LSB and the outputs
-  at the period ends by up to 0.02 LSB. trtol 3 saved 18%. Runs at ss_cold and at VDD 1.08 V
-  with VDDH 3.6 V completed at trtol 7. The replayed decks now keep the default; the function
-  and start-up decks keep the co-simulation's 1.
+  and 43 at ff_hot took 85 s against 152 s, with the hold figure within 0.004 LSB and the period
+  ends within 0.02 LSB, and runs at ss_cold and at VDD 1.08 V with VDDH 3.6 V completed; but the
+  hold and 100 Ohm hold benches at ff_hot then stopped on a time step too small 2 to 3 ns after a
+  handover, so the default was dropped again. trtol 3 saved 18% on the short run and has not
+  been run on every bench. The full CI run of commit 6f15b86 took 373 CPU minutes on 8 cores,
+  against the 150 of the budget, and the budget is listed in signoff/pending.
 
 Hold windows after two periods
   The hold bench was tried with two periods before the ten that it judges, for every code but the

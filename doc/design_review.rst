@@ -37,8 +37,8 @@ A finding whose run belongs to the drawn core says so.
        0.36 LSB with a 16 kOhm string.
      - high
      - ref_string was about 4 kOhm in all, so R_unit * C_total is under 1 ns and the kick ends long
-       before the buffer follows; it is now 2 kOhm (R16). The trim pairs take their gate step from a divider of their own.
-     - hold benches at codes 0, 43, 511, 512, 526, 544, 981 and 1023. The first cut missed the row (1.22, 0.69 and 1.87 LSB at tt, ss_cold and ff_hot), because the trees' on resistance, not the string's, sets the length of the kick. After the changes under R14 to R18 and a 2 kOhm string the full CI run holds within 0.31, 0.22 and 0.42 LSB, on the extracted arrays.
+       before the buffer follows; it was 2 kOhm in the first complete build (R16) and is 8 kOhm with two-step charging (R26). The trim pairs take their gate step from a divider of their own.
+     - hold benches at codes 0, 43, 511, 512, 526, 544, 981 and 1023. The first cut missed the row (1.22, 0.69 and 1.87 LSB at tt, ss_cold and ff_hot), because the trees' on resistance, not the string's, sets the length of the kick. After the changes under R14 to R18 and a 2 kOhm string the full CI run of the first complete build held within 0.31, 0.22 and 0.42 LSB; with two-step charging (R26 to R35) the full CI run of commit 6f15b86 holds within 0.045, 0.045 and 0.053 LSB, on the extracted arrays.
    * - R4
      - The interleaved arrays' top-plate straps run side by side, and 60 fF between them moves the
        active output by about 1 LSB when the idle array resets.
@@ -238,7 +238,8 @@ the drawn cdac_pair.
        (and with reltol 5e-4 as well) some whole-circuit runs stopped on a time step too small.
      - CI prints its CPU time; the README gives the last figure. The full CI run of commit 412a2a5
        took 131 CPU minutes against 150 budgeted, once the analog benches replayed conv_ctrl's
-       lines (R25); the run before those changes took 167.
+       lines (R25); the run before those changes took 167. With two-step charging the full CI run
+       of commit 6f15b86 took 373 CPU minutes on this session's machine, over the budget (R35).
    * - R23
      - The active output leans towards the next code through C_XY: 0.38 LSB at code 512 read while
        the idle array takes 1023, with 3 fF estimated.
@@ -288,3 +289,108 @@ against the co-simulated decks it replaces.
        broken RTL). Against the co-simulated decks: settle 1.0731 against 1.0745 us and hold
        0.3071 against 0.3075 LSB (ss_cold and tt, extracted); the replayed edges land 0.4 to
        1.1 ns before the co-simulation's.
+
+Fourth review: two-step charging of the idle array
+--------------------------------------------------
+
+The first complete build met every row, but it bought the hold row with a 2 kOhm fine string
+that drew 313 uA from the references. It was reviewed by reading its netlists, benches and
+measurement code and by runs on the extracted arrays one corner at a time (R26 to R31), and
+the change to two-step charging was then worked through by hand against the plan before any
+design (R32 to R35). Figures in the last column come from the full CI run of commit 6f15b86,
+on the extracted cdac_pair, unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The references supplied 313 uA at tt against 144.7 uA from both rails, because the fine
+       string had been halved to 2 kOhm to quiet the idle array's kick, and held code 511 at ff,
+       -40 C, VDD 1.32 V, VDDH 3.6 V read 0.437, 0.465, 0.496 and 0.525 LSB with 10, 100, 200 and
+       300 Ohm references.
+     - high
+     - Two-step charging: the idle array takes its reset, its reset switch's opening and its
+       connect from a private 32 kOhm coarse string through one coarse tree, and the fine
+       string is back at 8 kOhm. A row on VREFH's current and a hold row at 100 Ohm.
+     - reference_current 103.7 uA out of VREFH at tt (and 103.7 uA into VREFL), against 313 uA before; hold_reference_100ohm 0.041 LSB at ff, -40 C, VDD 1.32 V, VDDH 3.6 V with 100 Ohm at each reference (codes 511 and 512); the sweep of make
+       reference-sweep in doc/reference_sweep.md.
+   * - R27
+     - Hold was worst off the locked corners (ff, -40 C, both rails high), which the crossings
+       table left out.
+     - medium
+     - The 100 Ohm hold row runs at that crossing.
+     - hold_reference_100ohm, above.
+   * - R28
+     - The handover spike used 0.20 to 0.27 LSB of the 0.1 LSB handover share, and no bench read
+       the float between the two handover gates.
+     - high
+     - The dummies of each handover switch take their gate from a split-input inverter: its PMOS
+       from the NOR output two stages ahead of the switch gate, its NMOS from the switch gate, so
+       the dummy gate crosses mid-rail within 12 ps of its switch gate on both edges and cancels
+       in time as well as in charge. The float itself was not the lever (doc/design_notes.rst,
+       handover spike at VOUT).
+     - hold and hold_ends print the handover part (VOUT within 20 ns of s0) apart, held to
+       0.1 LSB by the project rows hold_handover and hold_ends_handover, and the float from the
+       recorded gates: the handover part is 0.045, 0.045 and 0.053 LSB (mid-string) and 0.052, 0.066 and 0.053 LSB (string ends) at tt, ss_cold and ff_hot, and the longest float 0.20, 0.25 and 0.19 ns, every handover breaking before it makes.
+   * - R29
+     - Every reading of the trim bench fell on array b.
+     - medium
+     - The trim bench reads both arrays at every supply and temperature point and judges the
+       worse. The trim search takes the mean of the two, as the production trim does.
+     - offset_trimmed 1.02, 0.97 and 0.95 LSB at tt, ss_cold and ff_hot, worst of 40 seeds over both arrays; the arrays differ by 0.04 to 0.16 LSB at mid-scale over the seeds.
+   * - R30
+     - The start-up figure counted from VDDH reaching 3.0 V, which dropped about 1 us of a 1 us
+       ramp and read 0 on a 1 ms ramp.
+     - medium
+     - The row's figure counts from the start of the 1 us ramp and from the release of a stopped
+       bias. On the 1 ms ramp most of the time from its start is the ramp itself, so that case
+       is held to the same 5 us from VDDH reaching its minimum by the project row
+       startup_slow_ramp.
+     - startup 1.81, 2.05 and 1.55 us from the start of the 1 us ramp at tt, ss_cold and ff_hot; the stopped bias 1.11, 1.11 and 1.01 us from its release; the 1 ms ramp's bias is running when VDDH reaches 3.0 V at every corner (0 us).
+   * - R31
+     - The phase sequence was typed into conv_ctrl, the carry bench's generator, the model
+       bench's array run and the model, and the committed decks had no rule that rebuilt them.
+     - medium
+     - conv_ctrl is the one source of the sequence. The carry bench, the model bench's and the
+       production bench's array runs take their switch lines from an Icarus trace of the RTL
+       (tools/logic_trace.py), the model keeps only the period and the select, and `make
+       check-generated`, run first in CI, regenerates every committed generated file and fails
+       on any difference.
+     - CI's first step; the logic bench checks pre_a, pre_b and the coarse tree's segment after
+       every edge (0 failures in the full CI run).
+   * - R32
+     - With the fine string at 8 kOhm, the reset switch opening at s7 on the fine tree would put
+       about 4 fC into T8 through about 2 kOhm: 0.27 to 0.45 LSB at ff_hot.
+     - high
+     - pre_x is high from s1 to s10 and falls once at s11, so the reset, its opening and the
+       connect all happen on the coarse string. The release level reaches the output through
+       C_p alone, which the model takes as a parameter (the coarse taps).
+     - hold bench at code 512 with the s7 excursion printed: 0.002, 0.006 LSB at tt and ff_hot. The model's release term is
+       under 1e-9 LSB at nominal; with the coarse string's mismatch (0.48 mV sigma at P8) it is
+       about 0.01 LSB.
+   * - R33
+     - The mux's own edges land on the fine taps.
+     - medium
+     - A half-size dummy on the tree side of each fine-side switch in antiphase, pre_x switching
+       once a period each way, and every mux device small (fine 1 um, dummy 0.5 um, coarse
+       0.8 um), because the share of the coarse side's charge that stays on the bus moves with
+       the code.
+     - hold bench at codes 43, 512 and 981 with the s1 and s11 excursions printed: at ff_hot 0.011 and 0.004 LSB at code 43, 0.007 and 0.006 LSB at 512, 0.005 and 0.007 LSB at 981; at ss_cold at most 0.036 and 0.037 LSB.
+   * - R34
+     - The coarse string shares VREFL and VREFH with the fine one, so the idle array's charge
+       reaches the fine taps through the reference pins.
+     - medium
+     - Booked in the idle array's share. The hold benches print VREFL and VREFH beside the taps.
+     - The hold benches print VREFL and VREFH: at codes 0 and 43 VREFL moves by 0.17 to 0.26 LSB, at 981 and 1023 VREFH by 0.02 to 0.04 LSB, through 10 Ohm; held code 511 through 100 Ohm references at the worst crossing reads 0.040 LSB at VOUT.
+   * - R35
+     - The added devices cost simulation time, and one dnl run would pass signoff's limit.
+     - high
+     - One coarse tree for both arrays, the dnl bench split into two runs (60.5 and 50.5 simulated us),
+       and the CPU total restated from measured rates in the README.
+     - CI's printed CPU total: see the README; the total is over the budget and is listed in signoff/pending.

@@ -24,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 CONFIGS = {"bacorda": "signoff/bacorda.toml", "cdac_pair": "signoff/cdac_pair.toml"}
-WORKERS = 2
+# runs at a time; CROSSINGS_WORKERS raises it on an idle machine
+WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "2"))
 TIMED_OUT = "crossings: timed out after"
 
 NOMINAL = {"vdd": 1.2, "vddh": 3.3, "temp": 27}
