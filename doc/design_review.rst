@@ -363,7 +363,9 @@ on the extracted cdac_pair, unless they name another run.
        check-generated`, run first in CI, regenerates every committed generated file and fails
        on any difference.
      - CI's first step; the logic bench checks pre_a, pre_b and the coarse tree's segment after
-       every edge (0 failures in the full CI run).
+       every edge (0 failures in the full CI run). Not yet done: the mid-scale path deck of the
+       trim and production benches still places its select and reset edges by state number, as
+       listed in signoff/pending.
    * - R32
      - With the fine string at 8 kOhm, the reset switch opening at s7 on the fine tree would put
        about 4 fC into T8 through about 2 kOhm: 0.27 to 0.45 LSB at ff_hot.

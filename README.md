@@ -38,7 +38,9 @@ lines from an Icarus run of its RTL under the bench's own clock, reset and code,
 
 All figures are from the full CI run of commit 6f15b86 (`bash .ci/run` on a fresh clone with an
 empty HOME, which runs `signoff run` on signoff/bacorda.toml and signoff/cdac_pair.toml). Both
-configurations ended SIGNOFF PASS; signoff/pending holds only the project's own open items.
+configurations ended SIGNOFF PASS; signoff/pending holds only the project's own open items. A second
+full CI run, of commit 5172399, which changed only documents, ended the same way with every figure
+the same, in 55 minutes 33 seconds and 384 CPU minutes.
 
 | row | figure | limit | tt / ss_cold / ff_hot |
 |---|---|---|---|
@@ -96,7 +98,7 @@ among eight jobs) and dnl (about 12 minutes).
 | VDD | supply | 1.08 to 1.32 V | core: drivers, switch trees, bottom-plate switches, logic |
 | VDDH | supply | 3.0 to 3.6 V | buffer, bias, trim, level shifters, handover driver |
 | VSS | ground | | the one ground and substrate tie |
-| VREFH, VREFL | analog in | 0.85 V, 0.25 V | string ends and trim divider |
+| VREFH, VREFL | analog in | 0.85 V, 0.25 V | ends of the fine and coarse strings and of the trim divider; 103.7 uA at tt, source impedance low up to about 200 MHz (datasheet, reference requirement) |
 | CLK | in | VDD | 16 MHz, 16 states a conversion period |
 | RST_N | in | VDD | asynchronous reset, low active |
 | CODE[9:0] | in | VDD | threshold code, captured on the rising CLK edge that ends the SYNC-high cycle |

@@ -47,7 +47,7 @@ through one coarse tree that follows the idle array's segment, so the fine strin
 8 kOhm), which both arrays share, supplies only what is left after s11: the coarse string's
 mismatch and incomplete settling, and the bus mux's own charge. A code captured in period n reaches VOUT at
 the start of period n+1; the buffer node keeps a share of the last code through its own
-capacitance (27 to 34 fF beside the array's 3.7 to 4.0 pF), so the output is settled from the
+capacitance (about 27 fF at 10 kHz beside the array's 3.7 to 4.4 pF), so the output is settled from the
 start of period n+2, when the second array carries the code. While RST_N is low both arrays are
 reset on VREFL and array a drives the buffer, so VOUT rests at VREFL; the first edge after
 release starts a period in s0. conv_ctrl has no reset synchronizer: the chip's logic must release
