@@ -461,6 +461,28 @@ Whole-circuit CPU after two-step charging
   been run on every bench. The full CI run of commit 6f15b86 took 373 CPU minutes on 8 cores,
   against the 150 of the budget, and the budget is listed in signoff/pending.
 
+First held code still settling at ss_cold
+  With the handover part of the hold excursion printed apart, the first code of the mid-string
+  and string-end hold runs read 0.097 and 0.110 LSB at ss_cold within 20 ns of a handover,
+  against at most 0.059 LSB for every later code. Three periods after the first capture from the
+  reset level VOUT was still 0.058 to 0.077 LSB below its settled value, so the window measured
+  the buffer's settling, not the handover. The first code of each hold schedule is now held one
+  period longer and judged from its fourth period.
+
+Start-up counted from the ramp's start on a 1 ms ramp
+  Counted from the start of the ramp, as the startup row says, the bias block on a 1 ms ramp
+  read 427 to 486 us, nearly all of it the ramp itself (the bias is within 5% once VDDH reaches
+  about 1.5 V). The row's figure is now the slower of the 1 us ramp, from its start, and the
+  stopped bias, from its release. The 1 ms ramp is judged by the project row startup_slow_ramp
+  from VDDH reaching 3.0 V, so that a bias that starts only late on a slow ramp still fails. The
+  planted fault startup_pull_on_vbn still fails the startup row (10 us at ss_cold).
+
+Reference sweep read from the console
+  The first reference sweep took its figures from the line that signoff prints for the run,
+  which is cut after thirty figures, and recorded all three runs as failed although each ran
+  through. tools/reference_sweep.py now reads each run's post.log and wrote the record again
+  from the same runs (`--from-runs`).
+
 Hold windows after two periods
   The hold bench was tried with two periods before the ten that it judges, for every code but the
   first. At ff_hot codes 526 and 544 then read 0.34 and 0.37 LSB against 0.25 and 0.28 LSB: the
